@@ -1,0 +1,200 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cyclic import measure
+from cyclic.measure import MeasureError
+
+PERIOD = 333.333e-9
+DECISION_DELAY = 60e-9                 # after the clock falls: the comparators' SR latches hold d
+RESIDUE_TIME = 12e-9                   # after the clock rises: phi2 is still high, phic is about to fall
+SETTLING_WINDOW = 10e-9
+
+
+# TRACES
+
+def read_traces(path, names):
+    """The columns that ngspice's wrdata wrote, as {name: (times, values)}, one pair of columns a vector."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"no traces in {path}: {error}") from None
+    if table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path} has {table.shape[1]} columns, not {2 * len(names)} for {', '.join(names)}")
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds too few points or a value that is not finite")
+    return {name: (table[:, 2 * k], table[:, 2 * k + 1]) for k, name in enumerate(names)}
+
+
+def at(traces, name, time):
+    times, values = traces[name]
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{name} has no value at {time:.4g} s, outside the run")
+    return float(np.interp(time, times, values))
+
+
+def difference(traces, positive, negative, time):
+    return at(traces, positive, time) - at(traces, negative, time)
+
+
+def digit(traces, time, supply):
+    high = measure.logic_level(at(traces, "high", time), supply)
+    low = measure.logic_level(at(traces, "low", time), supply)
+    return high + low - 1
+
+
+# CYCLES
+
+def cycles(traces, first, count, supply):
+    """Per input level: the input, the SHA's held value, the digit, the residue, its drift and Vref."""
+    found = []
+    for level in range(count):
+        start = (first + level + 1) * PERIOD
+        residue_time = start + PERIOD + RESIDUE_TIME
+        found.append({
+            "input": difference(traces, "inp", "inn", start),
+            "held": difference(traces, "hold_p", "hold_n", start + PERIOD / 2),
+            "digit": digit(traces, start + PERIOD / 2 + DECISION_DELAY, supply),
+            "residue": difference(traces, "res_p", "res_n", residue_time),
+            "drift": difference(traces, "res_p", "res_n", residue_time)
+            - difference(traces, "res_p", "res_n", residue_time - SETTLING_WINDOW),
+            "vref": difference(traces, "vrefp", "vrefn", residue_time),
+        })
+    return found
+
+
+def residue_error(cycle):
+    return cycle["residue"] - (2 * cycle["held"] - cycle["digit"] * cycle["vref"])
+
+
+# FIGURES
+
+SIGNALS = ["inp", "inn", "hold_p", "hold_n", "res_p", "res_n", "high", "low", "vrefp", "vrefn"]
+
+
+def sha_figures(folder, first, count, supply):
+    traces = read_traces(folder / "sha.txt", SIGNALS + ["conventional_p", "conventional_n"])
+    found = cycles(traces, first, count, supply)
+    inputs = [cycle["input"] for cycle in found]
+    error, gain = measure.hold_error(inputs, [cycle["held"] for cycle in found])
+    conventional = [difference(traces, "conventional_p", "conventional_n", (first + k + 1.5) * PERIOD) for k in range(count)]
+    error_conventional, _ = measure.hold_error(inputs, conventional)
+    return {"hold_error_mv": error * 1e3, "hold_error_conventional_mv": error_conventional * 1e3, "hold_gain": gain}
+
+
+def mdac_figures(folder, first, count, supply):
+    found = cycles(read_traces(folder / "mdac.txt", SIGNALS), first, count, supply)
+    digits = sorted({cycle["digit"] for cycle in found})
+    if digits != [-1, 0, 1]:
+        raise MeasureError(f"the inputs gave the digits {digits}, not all of -1, 0 and 1")
+    figures = {"residue_error_mv": max(abs(residue_error(cycle)) for cycle in found) * 1e3,
+               "settling_error_mv": max(abs(cycle["drift"]) for cycle in found) * 1e3}
+    for value in (-1, 0, 1):
+        name = {-1: "minus", 0: "zero", 1: "plus"}[value]
+        figures[f"residue_error_{name}_mv"] = max(abs(residue_error(cycle)) for cycle in found if cycle["digit"] == value) * 1e3
+    return figures
+
+
+def offset_figures(folder, first, count, supply):
+    found = cycles(read_traces(folder / "offset.txt", SIGNALS), first, count, supply)
+    sha_error = float(np.mean([cycle["held"] - cycle["input"] for cycle in found]))
+    mdac_error = float(np.mean([residue_error(cycle) for cycle in found]))
+    return {"offset_lsb": measure.input_offset(sha_error, mdac_error) / measure.LSB,
+            "sha_offset_mv": sha_error * 1e3, "mdac_offset_mv": mdac_error * 1e3}
+
+
+BOLTZMANN = 1.380649e-23
+HOLD_CAPACITOR = 1e-12
+MDAC_CAPACITORS = 1e-12
+
+
+def noise_estimate(sha_output_v2, mdac_output_v2, temp_c):
+    """Input-referred rms noise in volts, and its parts as mean squares.
+
+    First cycle: kT/C of the SHA's Ch and of the MDAC's Cs + Cf (differential, so 2kT/C each), the SHA OTA's output
+    noise in hold (gain 1) and the MDAC OTA's in amplify (gain 2). Each later residue is referred back through a gain
+    of 2, so the cycles after the first add a third of the first cycle's power.
+    """
+    for value, name in ((sha_output_v2, "SHA output noise"), (mdac_output_v2, "MDAC output noise")):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{name} is not a mean square")
+    if not -273.15 < temp_c < 500:
+        raise MeasureError(f"{temp_c} C is not a temperature")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    parts = {"sha_sampling": 2 * kt / HOLD_CAPACITOR, "sha_hold": sha_output_v2,
+             "mdac_sampling": 2 * kt / MDAC_CAPACITORS, "mdac_amplify": mdac_output_v2 / 4}
+    return math.sqrt(sum(parts.values()) * 4 / 3), parts
+
+
+def noise_figures(folder, temp_c):
+    values = {}
+    for line in (folder / "run.log").read_text(errors="replace").split("\n"):
+        name, _, value = line.partition("=")
+        if name.strip() in ("sha_output_noise_v2", "mdac_output_noise_v2"):
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{name.strip()} printed {value.strip()!r}") from None
+    if len(values) != 2:
+        raise MeasureError(f"run.log lacks {'sha_output_noise_v2' if 'sha_output_noise_v2' not in values else 'mdac_output_noise_v2'}")
+    total, parts = noise_estimate(values["sha_output_noise_v2"], values["mdac_output_noise_v2"], temp_c)
+    return {"input_noise_uv": total * 1e6, **{f"{name}_uv": math.sqrt(value) * 1e6 for name, value in parts.items()}}
+
+
+RAMP_END = 1e-6
+STARTUP_BAND = 10e-3
+
+
+def startup_figures(folder, first=None, count=None, supply=None):
+    """Time from the end of the supply ramp until the bias nodes and both OTAs' output common modes stay within
+    10 mV of their last values. The common modes are sampled once a clock, where each OTA drives its output."""
+    traces = read_traces(folder / "startup.txt", ["iref_sha", "iref_mdac", "hold_p", "hold_n", "res_p", "res_n"])
+    stop = traces["hold_p"][0][-1]
+    periods = np.arange(math.ceil(RAMP_END / PERIOD), math.floor(stop / PERIOD))
+    if periods.size < 3:
+        raise MeasureError("the run is too short to show settling after the ramp")
+    signals = {name: traces[name] for name in ("iref_sha", "iref_mdac")}
+    hold_times = (periods + 0.5) * PERIOD
+    signals["sha_common_mode"] = (hold_times, np.array([(at(traces, "hold_p", t) + at(traces, "hold_n", t)) / 2 for t in hold_times]))
+    residue_times = periods * PERIOD + RESIDUE_TIME
+    signals["mdac_common_mode"] = (residue_times, np.array([(at(traces, "res_p", t) + at(traces, "res_n", t)) / 2 for t in residue_times]))
+    figures = {f"{name}_settle_us": measure.settling_time(times, values, values[-1], STARTUP_BAND, RAMP_END) * 1e6
+               for name, (times, values) in signals.items()}
+    figures["settle_us"] = max(figures.values())
+    return figures
+
+
+FIGURES = {"startup": startup_figures, "sha": sha_figures, "mdac": mdac_figures, "offset": offset_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a block bench from its traces")
+    parser.add_argument("bench", choices=sorted(FIGURES) + ["noise"])
+    parser.add_argument("--first", type=int, help="clock periods of settling before the first input")
+    parser.add_argument("--count", type=int, help="input levels, one a clock period")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if args.bench == "noise":
+        figures = noise_figures(folder, float(os.environ["SIGNOFF_TEMP"]))
+    elif args.bench == "startup":
+        figures = startup_figures(folder)
+    elif args.first is None or args.count is None:
+        raise MeasureError(f"bench {args.bench} needs --first and --count")
+    else:
+        figures = FIGURES[args.bench](folder, args.first, args.count, float(os.environ["SIGNOFF_VDD"]))
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"benches: {error}", file=sys.stderr)
+        sys.exit(1)

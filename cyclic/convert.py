@@ -1,0 +1,173 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cyclic import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 3e6
+RESET_END = 10e-6 + PERIOD / 4
+FIRST_START = 31                       # the first clock rise after reset, which starts the warm-up conversion
+CONVERSIONS = 10                       # one warm-up and nine measured
+INPUTS = [0.0, 0.5, -0.5, 0.2515, -0.2515, 0.9985, -0.9985, 0.1237, -0.7771]
+COMMON_MODE = 1.65
+SOURCES = ["vdd", "vddd", "vrefp", "vrefn", "vcm"]
+BITS = [f"code{bit}" for bit in range(9, -1, -1)]
+
+
+class ConvertError(RuntimeError):
+    pass
+
+
+# SCHEDULE
+
+def conversion_start(index):
+    return (FIRST_START + 12 * index) * PERIOD
+
+
+def read_time(index):
+    """Middle of c11 of conversion index, while DONE is high and CODE valid."""
+    return conversion_start(index) + 11.5 * PERIOD
+
+
+def input_steps(inputs):
+    """(time, differential input) steps: each input lands in c11 of the conversion before its own."""
+    steps = [(0.0, inputs[0])]
+    steps += [(conversion_start(index) + 11.25 * PERIOD, inputs[index + 1]) for index in range(len(inputs) - 1)]
+    return steps
+
+
+def pwl(steps, side, edge=1e-9):
+    points = []
+    for time, vin in steps:
+        level = COMMON_MODE + side * vin / 2
+        if points:
+            points += [f"{time:.6e} {points[-1].split()[1]}"]
+        points += [f"{time + edge:.6e} {level:.6f}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+# DECK
+
+def deck(header, netlist, vdd, vddd, inputs, program):
+    stop = read_time(CONVERSIONS - 1) + PERIOD
+    steps = input_steps([inputs[0]] + list(inputs))
+    measures = []
+    for index in range(CONVERSIONS):
+        at = read_time(index)
+        measures += [f".meas tran c{index}_{name} find v({name}) at={at:.6e}" for name in BITS + ["done"]]
+        measures.append(f".meas tran c{index}_idle find v(done) at={at - 2 * PERIOD:.6e}")
+    return f"""whole converter, ten DC conversions
+.include {header}
+.include {netlist}
+.include {ROOT}/ip/adc.spice
+.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["{program}"]
+
+* SUPPLIES AND REFERENCES
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+vvrefp vrefp_source 0 2.15
+rrefp vrefp_source vrefp 10
+vvrefn vrefn_source 0 1.15
+rrefn vrefn_source vrefn 10
+vvcm vcm_source 0 1.65
+rcm vcm_source vcm 10
+iibias 0 ibias 10u
+ribias ibias 0 10meg
+
+* INPUT THROUGH 1 kOhm
+vinp inp_source 0 {pwl(steps, +1)}
+vinn inn_source 0 {pwl(steps, -1)}
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* CLOCK, RESET AND START
+vclk clk_source 0 pulse(0 {vddd} 0 1n 1n {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e})
+rclk clk_source clk 50
+vrst rst_n 0 pwl(0 0 {RESET_END:.6e} 0 {RESET_END + 1e-9:.6e} {vddd})
+vstart start 0 {vddd}
+
+xdut vdd 0 vddd inp inn vrefp vrefn vcm ibias clk rst_n start {' '.join(BITS)} done adc
+xload_done done 0 cparasitic c=50f
+
+.option method=gear reltol=1e-4
+.tran 0.5n {stop:.6e}
+{chr(10).join(measures)}
+.control
+save v(done) {' '.join(f'v({name})' for name in BITS)} v(vdd) v(vddd) v(vrefp) v(vrefn) v(vcm) v(ibias) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
+run
+let power = -v(vdd)*i(vvdd) - v(vddd)*i(vvddd) - v(vrefp)*i(vvrefp) - v(vrefn)*i(vvrefn) - v(vcm)*i(vvcm) + v(ibias)*(10u - v(ibias)/10meg)
+wrdata power.txt power
+.endc
+.end
+"""
+
+
+# RESULTS
+
+def read_measures(text):
+    found = {}
+    for name, value in re.findall(r"(?m)^(c\d+_\w+)\s*=\s*(\S+)", text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise ConvertError(f"measure {name} printed {value!r}") from None
+    return found
+
+
+def codes(found, vddd):
+    result = []
+    for index in range(CONVERSIONS):
+        names = [f"c{index}_{name}" for name in BITS + ["done", "idle"]]
+        if missing := [name for name in names if name not in found]:
+            raise ConvertError(f"no value for {', '.join(missing[:3])}: the simulation stopped early or a measure failed")
+        if measure.logic_level(found[f"c{index}_done"], vddd) != 1:
+            raise ConvertError(f"conversion {index} gave no DONE")
+        if measure.logic_level(found[f"c{index}_idle"], vddd) != 0:
+            raise ConvertError(f"DONE was high in c9 of conversion {index}")
+        result.append(measure.code_from_bits([measure.logic_level(found[f"c{index}_{name}"], vddd) for name in BITS]))
+    return result
+
+
+def read_power(path):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ConvertError(f"no power trace in {path}: {error}") from None
+    if table.shape[1] != 2:
+        raise ConvertError(f"{path} has {table.shape[1]} columns, not time and power")
+    return table[:, 0], table[:, 1]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    program = folder / "sequencer.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl/sequencer.sv")], check=True)
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vddd, INPUTS, program.name)
+    (folder / "convert.sp").write_text(text)
+    with open(folder / "convert.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "convert.log").read_text(errors="replace")
+    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output):
+        raise ConvertError(f"ngspice failed (exit {done.returncode}); see {folder / 'convert.log'}")
+    found = codes(read_measures(output), vddd)[1:]
+    times, power = read_power(folder / "power.txt")
+    watts = measure.average_power(times, power, conversion_start(1), conversion_start(CONVERSIONS))
+    print(f"{'input V':>9} {'code':>5} {'ideal':>5}")
+    for vin, code in zip(INPUTS, found):
+        print(f"{vin:9.4f} {code:5d} {measure.ideal_code(vin):5d}")
+    print(f"code_error_lsb = {measure.code_error_lsb(INPUTS, found):.3f}")
+    print(f"power_mw = {watts * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ConvertError, measure.MeasureError, subprocess.CalledProcessError, KeyError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        sys.exit(1)

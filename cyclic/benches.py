@@ -11,7 +11,8 @@ from cyclic.measure import MeasureError
 
 PERIOD = 333.333e-9
 DECISION_DELAY = 60e-9                 # after the clock falls: the comparators' SR latches hold d
-RESIDUE_TIME = 12e-9                   # after the clock rises: phi2 is still high, phic is about to fall
+RESIDUE_TIME = 12e-9                   # after the clock rises: the MDAC common mode is sampled there
+PHIC_SEARCH = 40e-9                    # window after the clock rises in which phic falls
 SETTLING_WINDOW = 10e-9
 
 
@@ -41,6 +42,16 @@ def difference(traces, positive, negative, time):
     return at(traces, positive, time) - at(traces, negative, time)
 
 
+def falling_edge(traces, name, start, stop, supply):
+    """First time in [start, stop] at which the named clock falls through half the supply."""
+    times, values = traces[name]
+    inside = np.nonzero((times >= start) & (times <= stop))[0]
+    for k in inside[1:]:
+        if values[k - 1] >= supply / 2 > values[k]:
+            return float(times[k - 1] + (values[k - 1] - supply / 2) / (values[k - 1] - values[k]) * (times[k] - times[k - 1]))
+    raise MeasureError(f"{name} does not fall between {start:.4g} and {stop:.4g} s")
+
+
 def digit(traces, time, supply):
     high = measure.logic_level(at(traces, "high", time), supply)
     low = measure.logic_level(at(traces, "low", time), supply)
@@ -50,11 +61,13 @@ def digit(traces, time, supply):
 # CYCLES
 
 def cycles(traces, first, count, supply):
-    """Per input level: the input, the SHA's held value, the digit, the residue, its drift and Vref."""
+    """Per input level: the input, the SHA's held value, the digit, the residue at the end of amplify, its drift over
+    the last 10 ns, and Vref."""
     found = []
     for level in range(count):
         start = (first + level + 1) * PERIOD
-        residue_time = start + PERIOD + RESIDUE_TIME
+        # The residue is read just before phic falls, which is the SHA's sampling instant and the end of amplify.
+        residue_time = falling_edge(traces, "phic", start + PERIOD, start + PERIOD + PHIC_SEARCH, supply) - 0.5e-9
         found.append({
             "input": difference(traces, "inp", "inn", start),
             "held": difference(traces, "hold_p", "hold_n", start + PERIOD / 2),
@@ -73,7 +86,7 @@ def residue_error(cycle):
 
 # FIGURES
 
-SIGNALS = ["inp", "inn", "hold_p", "hold_n", "res_p", "res_n", "high", "low", "vrefp", "vrefn"]
+SIGNALS = ["inp", "inn", "hold_p", "hold_n", "res_p", "res_n", "high", "low", "vrefp", "vrefn", "phic"]
 
 
 def sha_figures(folder, first, count, supply):
@@ -130,18 +143,23 @@ def noise_estimate(sha_output_v2, mdac_output_v2, temp_c):
     return math.sqrt(sum(parts.values()) * 4 / 3), parts
 
 
+def integrated_noise(frequencies, density):
+    """Mean square of a noise density in V/sqrt(Hz), by the trapezoid rule on its power over frequency."""
+    frequencies, density = measure._vector(frequencies, "frequencies"), measure._vector(density, "noise density")
+    if frequencies.size != density.size or frequencies.size < 2:
+        raise MeasureError("frequencies and noise density differ in length or hold under two points")
+    if np.any(np.diff(frequencies) <= 0) or np.any(density < 0):
+        raise MeasureError("frequencies must rise and the density must not be negative")
+    power = density**2
+    return float(np.sum((power[1:] + power[:-1]) * np.diff(frequencies)) / 2)
+
+
 def noise_figures(folder, temp_c):
-    values = {}
-    for line in (folder / "run.log").read_text(errors="replace").split("\n"):
-        name, _, value = line.partition("=")
-        if name.strip() in ("sha_output_noise_v2", "mdac_output_noise_v2"):
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                raise MeasureError(f"{name.strip()} printed {value.strip()!r}") from None
-    if len(values) != 2:
-        raise MeasureError(f"run.log lacks {'sha_output_noise_v2' if 'sha_output_noise_v2' not in values else 'mdac_output_noise_v2'}")
-    total, parts = noise_estimate(values["sha_output_noise_v2"], values["mdac_output_noise_v2"], temp_c)
+    totals = []
+    for name in ("sha_noise.txt", "mdac_noise.txt"):
+        traces = read_traces(folder / name, ["onoise"])
+        totals.append(integrated_noise(*traces["onoise"]))
+    total, parts = noise_estimate(*totals, temp_c)
     return {"input_noise_uv": total * 1e6, **{f"{name}_uv": math.sqrt(value) * 1e6 for name, value in parts.items()}}
 
 

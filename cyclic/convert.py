@@ -68,8 +68,9 @@ def deck(header, netlist, vdd, vddd, inputs, program):
 .model sequencer_cosim d_cosim simulation="ivlng" sim_args=["{program}"]
 
 * SUPPLIES AND REFERENCES
-vvdd vdd 0 {vdd}
-vvddd vddd 0 {vddd}
+* Both supplies ramp up over the first microsecond of the reset, so the run starts from a powered-down state.
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddd vddd 0 pwl(0 0 1u {vddd})
 vvrefp vrefp_source 0 2.15
 rrefp vrefp_source vrefp 10
 vvrefn vrefn_source 0 1.15
@@ -94,14 +95,18 @@ vstart start 0 {vddd}
 xdut vdd 0 vddd inp inn vrefp vrefn vcm ibias clk rst_n start {' '.join(BITS)} done adc
 xload_done done 0 cparasitic c=50f
 
-.option method=gear reltol=1e-4
-.tran 0.5n {stop:.6e}
+* ngspice lowers trtol to 1 wherever an XSPICE device is present, which costs three times the steps, so xtrtol
+* keeps its default of 7. rshunt gives floating capacitor plates a DC path for the operating point.
+* itl4 lets a hard time point iterate longer before ngspice cuts the step. abstol of 0.1 nA and vntol of 10 uV
+* stop the solver from cutting the step to nothing on clock edges, and stay far below 1 LSB.
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 xtrtol=7 itl4=100
 {chr(10).join(measures)}
 .control
 save v(done) {' '.join(f'v({name})' for name in BITS)} v(vdd) v(vddd) v(vrefp) v(vrefn) v(vcm) v(ibias) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
-run
+tran 5n {stop:.6e}
 let power = -v(vdd)*i(vvdd) - v(vddd)*i(vvddd) - v(vrefp)*i(vvrefp) - v(vrefn)*i(vvrefn) - v(vcm)*i(vvcm) + v(ibias)*(10u - v(ibias)/10meg)
 wrdata power.txt power
+quit
 .endc
 .end
 """

@@ -1,5 +1,3 @@
-"""gm/ID table of the sg13_hv devices at tt, 27 C, for sizing the OTAs."""
-
 import os
 import shutil
 import subprocess
@@ -13,44 +11,44 @@ LENGTHS_UM = (0.45, 0.9, 1.8, 3.6)
 WIDTH_UM = 10.0
 VDS = 1.65
 GM_ID_POINTS = (6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0)
+DEVICES = (("sg13_hv_nmos", 1), ("sg13_hv_pmos", -1))
 COLUMNS = ("device", "l_um", "gm_id", "id_w_ua_um", "gm_gds", "ft_mhz")
+PARAMETERS = ("ids", "gm", "gds", "cgg")
 TABLE = Path(__file__).with_name("gmid_table.csv")
 COMMAND = "python3 -m cyclic.gmid"
-PARAMS = ("ids", "gm", "gds", "cgg")
 
 
 def deck(device, sign):
-    lines = [f"{device} gm/ID sweep", ".lib cornerMOShv.lib mos_tt", ".temp 27", f"vg g 0 {sign * 0.5}"]
-    saves = []
+    area = WIDTH_UM * 0.34
+    perimeter = 2 * (WIDTH_UM + 0.34)
+    lines = [f"{device} gm/ID sweep", ".lib cornerMOShv.lib mos_tt", ".temp 27", "vg g 0 0"]
+    vectors = []
     for index, length in enumerate(LENGTHS_UM):
-        area = WIDTH_UM * 0.34
-        perimeter = 2 * (WIDTH_UM + 0.34)
         lines.append(f"vd{index} d{index} 0 {sign * VDS}")
         lines.append(
             f"xm{index} d{index} g 0 0 {device} w={WIDTH_UM}u l={length}u ng=1 "
-            f"as={area}p ad={area}p ps={perimeter}u pd={perimeter}u"
+            f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u"
         )
-        saves += [f"@n.xm{index}.n{device}[{name}]" for name in PARAMS]
-    stop = sign * 2.0
-    step = sign * 0.005
+        vectors += [f"@n.xm{index}.n{device}[{name}]" for name in PARAMETERS]
     lines += [
         ".control",
-        "save " + " ".join(saves),
-        f"dc vg {sign * 0.2} {stop} {step}",
-        "wrdata sweep.txt " + " ".join(saves),
+        "save " + " ".join(vectors),
+        f"dc vg {sign * 0.2} {sign * 2.0} {sign * 0.005}",
+        "wrdata sweep.txt " + " ".join(vectors),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run(device, sign, folder):
+def simulate(device, sign, folder):
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as handle:
         handle.write("set num_threads=1\n")
     (folder / "sweep.sp").write_text(deck(device, sign))
-    (folder / "sweep.txt").unlink(missing_ok=True)
+    output = folder / "sweep.txt"
+    output.unlink(missing_ok=True)
     result = subprocess.run(
         ["ngspice", "-b", "sweep.sp"],
         cwd=folder,
@@ -58,19 +56,17 @@ def run(device, sign, folder):
         capture_output=True,
         text=True,
     )
-    output = folder / "sweep.txt"
     if result.returncode != 0 or not output.exists() or "error" in result.stdout.lower():
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise SystemExit(f"ngspice failed on the {device} sweep")
-    data = np.loadtxt(output)
-    # wrdata repeats the sweep value before every vector
-    return data[:, 1::2]
+    # wrdata writes the sweep value before every vector
+    return np.loadtxt(output)[:, 1::2]
 
 
 def rows(device, data):
     for index, length in enumerate(LENGTHS_UM):
-        ids, gm, gds, cgg = (np.abs(data[:, 4 * index + k]) for k in range(4))
-        # keep the falling branch from weak to strong inversion
+        ids, gm, gds, cgg = (np.abs(data[:, len(PARAMETERS) * index + k]) for k in range(len(PARAMETERS)))
+        # keep the branch from the peak of gm/ID into strong inversion
         start = int(np.argmax(gm / ids))
         ids, gm, gds, cgg = ids[start:], gm[start:], gds[start:], cgg[start:]
         gm_id = gm / ids
@@ -78,28 +74,23 @@ def rows(device, data):
         for target in GM_ID_POINTS:
             if not gm_id.min() <= target <= gm_id.max():
                 continue
-            pick = lambda values: float(np.interp(target, gm_id[order], values[order]))
-            yield (
-                device,
-                length,
-                target,
-                pick(ids) / WIDTH_UM * 1e6,
-                pick(gm / gds),
-                pick(gm / (2 * np.pi * cgg)) / 1e6,
-            )
+
+            def at(values):
+                return float(np.interp(target, gm_id[order], values[order]))
+
+            yield device, length, target, at(ids) / WIDTH_UM * 1e6, at(gm / gds), at(gm / (2 * np.pi * cgg)) / 1e6
 
 
 def main():
     table = []
     with tempfile.TemporaryDirectory(prefix="gmid_") as name:
-        folder = Path(name)
-        for device, sign in (("sg13_hv_nmos", 1), ("sg13_hv_pmos", -1)):
-            table += rows(device, run(device, sign, folder))
+        for device, sign in DEVICES:
+            table += rows(device, simulate(device, sign, Path(name)))
     with open(TABLE, "w") as handle:
-        handle.write(f"# {COMMAND}  (tt, 27 C, |Vds| = {VDS} V, W = {WIDTH_UM} um, Vsb = 0)\n")
+        handle.write(f"# {COMMAND}: tt, 27 C, |Vds| = {VDS} V, Vsb = 0, W = {WIDTH_UM:g} um\n")
         handle.write(",".join(COLUMNS) + "\n")
         for device, length, gm_id, id_w, gm_gds, ft in table:
-            handle.write(f"{device},{length},{gm_id:.0f},{id_w:.4g},{gm_gds:.4g},{ft:.4g}\n")
+            handle.write(f"{device},{length:g},{gm_id:g},{id_w:.4g},{gm_gds:.4g},{ft:.4g}\n")
     print(f"wrote {TABLE} ({len(table)} rows)")
 
 

@@ -7,7 +7,7 @@ xclock vdd vss clk_hv sample_hv last_hv phi1 phi1_b phi1e phi1e_b lat lat_b phi2
 
 * BIAS AND REFERENCE TAPS
 xbias vdd vss ibias iref_sha iref_mdac bias
-xladder vrefp vrefn tap_hi tap_mid tap_lo vss ladder
+xladder vrefp vrefn vcm tap_hi tap_mid tap_lo vss ladder
 
 * SIGNAL PATH
 xsha vdd vss iref_sha inp inn res_p res_n hold_p hold_n vcm phi1 phi1_b phi2 phi2_b phi2e phi2e_b phic phic_b

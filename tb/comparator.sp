@@ -12,7 +12,9 @@ vrefp vrefp_src 0 2.15
 vrefn vrefn_src 0 1.15
 rrefp vrefp_src vrefp 10
 rrefn vrefn_src vrefn 10
-xladder vrefp vrefn tap_hi tap_mid tap_lo 0 ladder
+vvcm vcm_src 0 1.65
+rvcm vcm_src vcm 10
+xladder vrefp vrefn vcm tap_hi tap_mid tap_lo 0 ladder
 
 * SHA OUTPUT
 * inp - inn steps 20 ns after each decision to the next value: 0.251 0.249 0.251 0.249 -0.249 -0.251 -0.249 -0.251

@@ -1,9 +1,10 @@
 * The analog core as the converter joins it, for block benches. The deck that includes this file gives the input
 * sources inp_source and inn_source, and the DC levels sample_level and last_level of the sequencer's outputs.
-.param period=333.333n supply_ramp=0
+.param period=333.333n supply_ramp=1
 
 * SUPPLIES AND REFERENCES
-* supply_ramp = 1 ramps both supplies up from 0 V over the first microsecond.
+* Both supplies ramp up from 0 V over the first microsecond, since an operating point with every switched
+* capacitor plate floating does not converge at every corner. supply_ramp = 0 starts at full supply.
 vvdd vdd 0 pwl(0 {vdd*(1-supply_ramp)} 1u {vdd})
 vvddd vddd 0 pwl(0 {vddd*(1-supply_ramp)} 1u {vddd})
 vvrefp vrefp_source 0 2.15
@@ -32,7 +33,7 @@ xclock vdd 0 clk_hv sample_hv last_hv phi1 phi1_b phi1e phi1e_b lat lat_b phi2 p
 
 * CORE
 xbias vdd 0 ibias iref_sha iref_mdac bias
-xladder vrefp vrefn tap_hi tap_mid tap_lo 0 ladder
+xladder vrefp vrefn vcm tap_hi tap_mid tap_lo 0 ladder
 xsha vdd 0 iref_sha inp inn res_p res_n hold_p hold_n vcm phi1 phi1_b phi2 phi2_b phi2e phi2e_b phic phic_b
 + park park_b phi2s phi2s_b phi2f phi2f_b sha
 xmdac vdd 0 iref_mdac hold_p hold_n res_p res_n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b phi2 phi2_b

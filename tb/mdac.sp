@@ -21,10 +21,9 @@ vinn inn_source 0 pwl(
 + 3750.996n 1.7250 4083.329n 1.7250 4084.329n 1.6400 4416.662n 1.6400 4417.662n 1.5750 4749.995n 1.5750
 + 4750.995n 1.4750 5083.328n 1.4750 5084.328n 1.3500 5416.661n 1.3500 5417.661n 1.2000)
 
-.options method=gear reltol=1e-4
 .control
-save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn)
-tran 0.2n 6.1u
-wrdata mdac.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn)
+save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
+tran 1n 6.1u
+wrdata mdac.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 .endc
 .end

@@ -14,10 +14,9 @@ offset: SHA and MDAC errors at zero input under mismatch
 vinp inp_source 0 1.65
 vinn inn_source 0 1.65
 
-.options method=gear reltol=1e-4
 .control
-save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn)
-tran 0.2n 3.8u
-wrdata offset.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn)
+save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
+tran 1n 3.8u
+wrdata offset.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 .endc
 .end

@@ -31,10 +31,9 @@ xsha_conventional vdd 0 iref_sha_conventional inp inn res_p res_n conventional_p
 xmdac_conventional vdd 0 iref_mdac_conventional conventional_p conventional_n spare_p spare_n vcm vrefp vrefn
 + phi1 phi1_b phi1e phi1e_b phi2 phi2_b 0 vdd vdd 0 mdac
 
-.options method=gear reltol=1e-4
 .control
-save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(conventional_p) v(conventional_n)
-tran 0.2n 6.1u
-wrdata sha.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(conventional_p) v(conventional_n)
+save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n)
+tran 1n 6.1u
+wrdata sha.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n)
 .endc
 .end

@@ -37,9 +37,9 @@ xsha_clp sha_lp vcm cap_cmim w=25.82u l=25.82u
 xsha_cln sha_ln vcm cap_cmim w=25.82u l=25.82u
 xsha_cwp sha_op 0 cparasitic c=50f
 xsha_cwn sha_on 0 cparasitic c=50f
-* a 1 TOhm path closes the loop at DC only, so the inputs have an operating point
-rsha_dc_p sha_op sha_inn 1e12
-rsha_dc_n sha_on sha_inp 1e12
+* 10 MOhm gives the inputs their DC level and closes the loop only below 15 kHz; 1 TOhm loses to rshunt.
+rsha_dc_p sha_op sha_inn 10meg
+rsha_dc_n sha_on sha_inp 10meg
 
 * MDAC OTA IN AMPLIFY (phi2 high)
 xmdac vdd 0 iref_mdac mdac_inp mdac_inn mdac_outp mdac_outn vcm 0 vdd vdd 0 ota_mdac
@@ -74,8 +74,8 @@ xmdac_clp mdac_lp vcm cap_cmim w=25.82u l=25.82u
 xmdac_cln mdac_ln vcm cap_cmim w=25.82u l=25.82u
 xmdac_cwp mdac_op 0 cparasitic c=50f
 xmdac_cwn mdac_on 0 cparasitic c=50f
-rmdac_dc_p mdac_op mdac_inn 1e12
-rmdac_dc_n mdac_on mdac_inp 1e12
+rmdac_dc_p mdac_op mdac_inn 10meg
+rmdac_dc_n mdac_on mdac_inp 10meg
 
 * REPLICAS OF THE LOOP-BREAK RESISTORS
 * Each common-mode probe sits in parallel with the OTA's resistor, so that resistor's current is added back
@@ -164,6 +164,7 @@ let sha_gain_db = db_sha[0]
 let mdac_gain_db = db_mdac[0]
 let sha_ugf_mhz = sha_ugf / 1e6
 let mdac_ugf_mhz = mdac_ugf / 1e6
+wrdata loop_gains.txt db_sha ph_sha db_sha_cm ph_sha_cm db_mdac ph_mdac db_mdac_cm ph_mdac_cm
 print sha_pm_deg sha_cm_pm_deg mdac_pm_deg mdac_cm_pm_deg
 print sha_gain_db mdac_gain_db sha_ugf_mhz mdac_ugf_mhz
 .endc

@@ -9,13 +9,11 @@ startup: supply ramp to settled bias and OTA output common modes
 .include ../ip/comparator.spice
 .param sample_level={vddd} last_level=0
 .include core.inc
-.param supply_ramp=1
 
 * ZERO INPUT
 vinp inp_source 0 1.65
 vinn inn_source 0 1.65
 
-.options method=gear reltol=1e-4
 .control
 save v(iref_sha) v(iref_mdac) v(hold_p) v(hold_n) v(res_p) v(res_n)
 tran 0.5n 15u

@@ -6,9 +6,14 @@ from cyclic.benches import PERIOD
 from cyclic.measure import MeasureError
 
 
+def _phic(t):
+    return 3.3 if 5e-9 < t % PERIOD < 13e-9 else 0.0
+
+
 def _write(path, names, functions, stop):
     times = np.linspace(0, stop, 20001)
     columns = []
+    functions = {"phic": _phic} | functions
     for name in names:
         columns += [times, np.vectorize(functions.get(name, lambda t: 0.0))(times)]
     np.savetxt(path, np.column_stack(columns))
@@ -135,12 +140,27 @@ def test_noise_refuses_bad_input(sha, mdac, temp):
         benches.noise_estimate(sha, mdac, temp)
 
 
-def test_noise_reads_its_log_and_refuses_a_missing_line(tmp_path):
-    (tmp_path / "run.log").write_text("sha_output_noise_v2 = 1e-8\nmdac_output_noise_v2 = 4e-8\n")
+def test_noise_integrates_a_flat_and_a_sloped_density():
+    f = np.logspace(0, 6, 121)
+    assert benches.integrated_noise(f, np.full(f.size, 1e-8)) == pytest.approx(1e-10, rel=1e-3)
+    # 1/f power from 1 Hz to 1 MHz: ln(1e6) = 13.8 times the density squared at 1 Hz
+    assert benches.integrated_noise(f, 1e-6 / np.sqrt(f)) == pytest.approx(1e-12 * 13.8, rel=0.05)
+
+
+@pytest.mark.parametrize("f, density", [([1, 2], [1e-9]), ([2, 1], [1e-9, 1e-9]), ([1, 2], [-1e-9, 1e-9]), ([], [])])
+def test_noise_integration_refuses_bad_input(f, density):
+    with pytest.raises(MeasureError):
+        benches.integrated_noise(f, density)
+
+
+def test_noise_figures_read_both_spectra_and_refuse_a_missing_one(tmp_path):
+    f = np.logspace(0, 8, 161)
+    np.savetxt(tmp_path / "sha_noise.txt", np.column_stack([f, np.full(f.size, 1e-8)]))
+    np.savetxt(tmp_path / "mdac_noise.txt", np.column_stack([f, np.full(f.size, 2e-8)]))
     figures = benches.noise_figures(tmp_path, 27.0)
     assert figures["sha_hold_uv"] == pytest.approx(100.0, rel=0.01)
     assert figures["mdac_amplify_uv"] == pytest.approx(100.0, rel=0.01)
-    (tmp_path / "run.log").write_text("sha_output_noise_v2 = 1e-8\n")
+    (tmp_path / "mdac_noise.txt").unlink()
     with pytest.raises(MeasureError):
         benches.noise_figures(tmp_path, 27.0)
 
@@ -172,3 +192,13 @@ def test_startup_refuses_a_short_run(tmp_path):
     _startup(tmp_path, 0.2e-6, 0.2e-6, stop=1.5e-6)
     with pytest.raises(MeasureError):
         benches.startup_figures(tmp_path)
+
+
+def test_cycles_need_phic_to_fall(tmp_path):
+    levels = [-0.9, -0.1, 0.9]
+    _mdac_traces(tmp_path, levels, 2)
+    table = np.loadtxt(tmp_path / "mdac.txt")
+    table[:, -1] = 0.0
+    np.savetxt(tmp_path / "mdac.txt", table)
+    with pytest.raises(MeasureError):
+        benches.mdac_figures(tmp_path, 2, len(levels), 3.3)

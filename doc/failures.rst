@@ -63,6 +63,17 @@ Stability bench artefacts
 - **Fix.** The bench breaks the loops at a small rppd inside each OTA (xrcm for the common mode) and uses 10 MOhm
   DC paths.
 
+Conversion run stopped on clock edges
+-------------------------------------
+
+- **Failed.** With the reference pins decoupled, the conversion run still stopped with "timestep too small,
+  cause unrecorded", at 2.17 us with KLU and at 2.50 us without it, each time a few nanoseconds after a clock
+  edge.
+- **Cause.** At reltol 1e-3 the default abstol of 1 pA and vntol of 1 uV held Newton to tolerances that the large
+  switch and OTA devices could not meet within the shortest step. KLU made it fail earlier.
+- **Fix.** The run uses the sparse solver, abstol of 0.1 nA, vntol of 10 uV and itl4 of 100. A 4 us trial with
+  these settings passed where the others stopped, and the full run at tt converts with no error.
+
 Conversion run stopped on the reference pin
 -------------------------------------------
 
@@ -72,3 +83,21 @@ Conversion run stopped on the reference pin
   constant of tens of femtoseconds that the solver could not follow through the DAC switching.
 - **Fix.** The reference block decouples VREFP, VREFN and VCM with 2 pF of cap_cmim each, as the macro needs in
   any case to keep DAC switching charge off the pins.
+
+Clock generator power
+---------------------
+
+- **Failed.** The first delay line drew 180 uW at tt against a budget of 150 uW for the whole generator.
+- **Cause.** It used seven segments of long-channel inverters 0.5 to 1.2 um wide, and gate charge grows with
+  W x L.
+- **Fix.** Least-width slow stages with the pmos a third as long as the nmos, one slow stage a tap, and long
+  sharpening inverters (2 by 0.7 um) on the slow taps, which cut their shoot-through from 6 uW to 1.6 uW.
+
+Clock generator latches came up in either state
+-----------------------------------------------
+
+- **Failed.** At ss_cold and ss_hot the LAST latch came up at 1 with LAST at 0.
+- **Cause.** At the DC operating point clk and phi1 are low, so the latches are opaque and keep whatever state
+  the solver found.
+- **Fix.** A clock-present node, charged by each phic pulse, opens the latches while the clock is stopped. A weak
+  feedback nmos and a high-threshold inverter keep that node at a logic level at DC.

@@ -19,7 +19,46 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor-level SPICE with estimated wire loads and junction areas),
+at tt, from `signoff sim signoff/adc.toml BENCH --corner tt` with the bench named in the row. The worst corner of
+each row is in `build/signoff/adc/spec/table.md` after `make test`. Nothing here comes from the model or an
+extracted layout, since neither exists yet.
+
+| Row | Limit | tt | Bench |
+|---|---|---|---|
+| SHA hold error, fitted gain removed | 0.5 mV | 0.118 mV | sha |
+| SHA hold error with phic tied low (recorded) | none | 0.040 mV | sha |
+| SHA absolute hold gain (recorded) | none | 0.99988 | sha |
+| MDAC residue error at the end of phi2 | 0.5 mV | 0.322 mV | mdac |
+| MDAC settling error, last 10 ns of phi2 (recorded) | none | 0.003 mV | mdac |
+| Input-referred offset, mean +- 3 sigma | 8 LSB | OFFSET_FIGURE | offset |
+| Input-referred noise, estimate | 400 uV | 508 uV (missed) | noise |
+| Power while converting | 4 mW (2 mW stretch) | 1.35 mW | convert |
+| Code error of nine DC conversions | 1 LSB | 0 LSB | convert |
+| SHA OTA phase margin, differential / common mode | 60 / 45 deg | 78.7 / 62.4 deg | stability |
+| MDAC OTA phase margin, differential / common mode | 60 / 45 deg | 73.5 / 68.8 deg | stability |
+| Start-up to settled bias and common modes | 10 us | 1.5 us | startup |
+| Least non-overlap gap of the clock generator | 2 ns | 2.55 ns | clockgen |
+| Comparator resolution at 1 mV overdrive | 6 ns | 3.3 ns | comparator |
+| Level shifter delay at the four supply pairings | 5 ns | 1.3 ns (up), 1.1 ns (down) | levels |
+| INL, DNL, missing codes, SNDR, model agreement | spec | not built | model |
+
+The nine conversions at tt, from the same `convert` run:
+
+| Input (V) | Code | Ideal |
+|---|---|---|
+| 0.0000 | 511 | 512 |
+| +0.5000 | 768 | 768 |
+| -0.5000 | 255 | 256 |
+| +0.2515 | 640 | 640 |
+| -0.2515 | 383 | 383 |
+| +0.9985 | 1023 | 1023 |
+| -0.9985 | 0 | 0 |
+| +0.1237 | 575 | 575 |
+| -0.7771 | 114 | 114 |
+
+Inputs of 0 and +-0.5 V sit on code transitions, where either code is exact. The code error is the distance in LSB
+from each input to the ideal input range of the code returned for it.
 
 ## Use
 

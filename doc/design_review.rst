@@ -81,5 +81,6 @@ Second review
      - major
      - The CLK, SAMPLE and LAST shifter's pull-downs are sized for a 3:1 margin at ss, -40 C, 3.6 V and
        1.08 V. Both shifters are run at all four pairings of the supply limits at every corner.
-     - ``levels`` (rows level_up_crossings and level_down_crossings). A whole conversion at those crossings
-       is not run yet.
+     - ``levels`` (rows level_up_crossings and level_down_crossings). ``convert`` at ss_cold with VDD 3.6 V and
+       VDDD 1.08 V, run once outside CI, gave all nine codes with 0 LSB error. The opposite pairing is not run
+       yet.

@@ -74,6 +74,17 @@ Conversion run stopped on clock edges
 - **Fix.** The run uses the sparse solver, abstol of 0.1 nA, vntol of 10 uV and itl4 of 100. A 4 us trial with
   these settings passed where the others stopped, and the full run at tt converts with no error.
 
+Conversion run stops at ss_cold (open)
+--------------------------------------
+
+- **Failed.** In the whole sign-off run, the conversion run converted at tt, ss_hot and ff_hot, but at ss_cold
+  it stopped with "timestep too small, cause unrecorded" at 27.2 us, a few ns after lat rose.
+- **Cause.** Not found yet. Every such stop came a few ns after lat rose, while both comparators regenerate.
+- **Tried.** A step limit of 2 ns or 1 ns, and hysteresis on the bridges that read the comparators, only moved
+  the stop at ss_cold (to 37.2, 13.5 and 27.2 us). reltol of 5e-4 let ss_cold convert all nine inputs with
+  0.23 LSB of error, but then tt and ff_hot stopped the same way, so the run keeps reltol 1e-3 and the miss
+  stands on ``signoff/pending``.
+
 Conversion run stopped on the reference pin
 -------------------------------------------
 

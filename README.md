@@ -19,31 +19,37 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level SPICE with estimated wire loads and junction areas),
-at tt, from `signoff sim signoff/adc.toml BENCH --corner tt` with the bench named in the row. The worst corner of
-each row is in `build/signoff/adc/spec/table.md` after `make test`. Nothing here comes from the model or an
+Every figure below comes from the schematic (transistor-level SPICE with junction areas and estimated wire loads),
+from one `signoff run signoff/adc.toml` inside `.ci/run` on a clean clone. The tt column is the typical corner, and
+the worst column is the worst of the four locked corners with its corner. Nothing here comes from the model or an
 extracted layout, since neither exists yet.
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| SHA hold error, fitted gain removed | 0.5 mV | 0.118 mV | sha |
-| SHA hold error with phic tied low (recorded) | none | 0.040 mV | sha |
-| SHA absolute hold gain (recorded) | none | 0.99988 | sha |
-| MDAC residue error at the end of phi2 | 0.5 mV | 0.322 mV | mdac |
-| MDAC settling error, last 10 ns of phi2 (recorded) | none | 0.003 mV | mdac |
-| Input-referred offset, mean +- 3 sigma | 8 LSB | OFFSET_FIGURE | offset |
-| Input-referred noise, estimate | 400 uV | 508 uV (missed) | noise |
-| Power while converting | 4 mW (2 mW stretch) | 1.35 mW | convert |
-| Code error of nine DC conversions | 1 LSB | 0 LSB | convert |
-| SHA OTA phase margin, differential / common mode | 60 / 45 deg | 78.7 / 62.4 deg | stability |
-| MDAC OTA phase margin, differential / common mode | 60 / 45 deg | 73.5 / 68.8 deg | stability |
-| Start-up to settled bias and common modes | 10 us | 1.5 us | startup |
-| Least non-overlap gap of the clock generator | 2 ns | 2.55 ns | clockgen |
-| Comparator resolution at 1 mV overdrive | 6 ns | 3.3 ns | comparator |
-| Level shifter delay at the four supply pairings | 5 ns | 1.3 ns (up), 1.1 ns (down) | levels |
-| INL, DNL, missing codes, SNDR, model agreement | spec | not built | model |
+| Row | Limit | tt | Worst (corner) | Bench |
+|---|---|---|---|---|
+| SHA hold error, fitted gain removed | 0.5 mV | 0.118 mV | 0.244 mV (ss_cold) | sha |
+| SHA hold error with phic tied low (recorded) | none | 0.038 mV | 0.058 mV (ss_cold) | sha |
+| MDAC residue error at the end of phi2 | 0.5 mV | 0.322 mV | 0.345 mV (ss_cold) | mdac |
+| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | 4.72 LSB | tt only | offset |
+| Input-referred noise, estimate | 400 uV | 508 uV | 524 uV (ff_hot), missed | noise |
+| Power while converting | 4 mW (2 mW stretch) | 1.35 mW | tt only | convert |
+| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0 LSB | 0.23 LSB (ss_hot); ss_cold stopped | convert |
+| SHA OTA phase margin, differential | 60 deg | 78.7 deg | 73.5 deg (ss_cold) | stability |
+| SHA OTA phase margin, common mode | 45 deg | 62.4 deg | 59.8 deg (ff_hot) | stability |
+| MDAC OTA phase margin, differential | 60 deg | 73.5 deg | 71.5 deg (ss_cold) | stability |
+| MDAC OTA phase margin, common mode | 45 deg | 68.8 deg | 63.2 deg (ff_hot) | stability |
+| Start-up to settled bias and common modes | 10 us | 1.5 us | 1.5 us (tt) | startup |
+| Least non-overlap gap of the clock generator | 2 ns | 2.55 ns | 2.10 ns (ss_cold) | clockgen |
+| Comparator resolution at 1 mV overdrive | 6 ns | 3.3 ns | 5.0 ns (ss_hot) | comparator |
+| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 1.3 ns | 2.1 ns (ss_hot, 3.0 V, 1.08 V) | levels |
+| H, L shifter delay, four supply pairings | 5 ns | 1.1 ns | 1.7 ns (ss_hot, 3.6 V, 1.08 V) | levels |
+| INL, DNL, missing codes, SNDR, model agreement | specification | not built | not built | model |
+| Sequencer bench, reset test, flow slack and violations | specification | not built | not built | logic, flow |
 
-The nine conversions at tt, from the same `convert` run:
+At ss_cold the conversion run stopped with "timestep too small" at 27.2 us, so that corner has no codes; it is
+listed in `signoff/pending`. The absolute SHA hold gain, printed beside the hold error for the model, is 0.99988
+at tt.
+
+The nine conversions at tt, from the same run:
 
 | Input (V) | Code | Ideal |
 |---|---|---|
@@ -85,7 +91,7 @@ On a fresh machine:
 | `tb/` | ngspice benches; `core.inc` is the analog core as the block benches use it |
 | `cyclic/` | Python: gm/ID tables, the conversion run, bench figures and their measurement functions |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | design review table, design failures |
+| `doc/` | datasheet, design review table, design failure notes |
 | `tests/` | pytest tests of the measurement code |
 
 ## Simulation settings
@@ -97,4 +103,16 @@ On a fresh machine:
 - Noise is an estimate. ngspice has no periodic noise analysis, so `noise` adds kT/C of the sampling capacitors to
   the integrated `.noise` output of each OTA in its hold or amplify configuration.
 
-CONVERT_TIMES
+## CPU time of the conversion run
+
+The conversion run is the longest bench. In the sign-off run above, its four corners ran side by side on the
+8 cores with the rest of sign-off, one ngspice thread each.
+
+| Corner | Wall time | Result |
+|---|---|---|
+| tt | 16.5 min | nine codes, 0 LSB |
+| ss_cold | stopped after 8.4 min | timestep too small at 27.2 us |
+| ss_hot | 15.5 min | nine codes, 0.23 LSB |
+| ff_hot | 16.1 min | nine codes, 0.13 LSB |
+
+A whole `.ci/run` took about 40 minutes there.

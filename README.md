@@ -26,7 +26,7 @@ extracted layout, since neither exists yet.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
-| SHA hold error, fitted gain removed | 0.5 mV | 0.118 mV | 0.244 mV (ss_cold) | sha |
+| SHA hold error, fitted gain removed | 0.5 mV | 0.120 mV | 0.244 mV (ss_cold) | sha |
 | SHA hold error with phic tied low (recorded) | none | 0.038 mV | 0.058 mV (ss_cold) | sha |
 | MDAC residue error at the end of phi2 | 0.5 mV | 0.322 mV | 0.345 mV (ss_cold) | mdac |
 | Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | 4.72 LSB | tt only | offset |
@@ -40,8 +40,8 @@ extracted layout, since neither exists yet.
 | Start-up to settled bias and common modes | 10 us | 1.5 us | 1.5 us (tt) | startup |
 | Least non-overlap gap of the clock generator | 2 ns | 2.55 ns | 2.10 ns (ss_cold) | clockgen |
 | Comparator resolution at 1 mV overdrive | 6 ns | 3.3 ns | 5.0 ns (ss_hot) | comparator |
-| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 1.3 ns | 2.1 ns (ss_hot, 3.0 V, 1.08 V) | levels |
-| H, L shifter delay, four supply pairings | 5 ns | 1.1 ns | 1.7 ns (ss_hot, 3.6 V, 1.08 V) | levels |
+| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 1.50 ns | 2.1 ns (ss_hot, 3.0 V, 1.08 V) | levels |
+| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.7 ns (ss_hot, 3.6 V, 1.08 V) | levels |
 | INL, DNL, missing codes, SNDR, model agreement | specification | not built | not built | model |
 | Sequencer bench, reset test, flow slack and violations | specification | not built | not built | logic, flow |
 

@@ -63,6 +63,36 @@ Stability bench artefacts
 - **Fix.** The bench breaks the loops at a small rppd inside each OTA (xrcm for the common mode) and uses 10 MOhm
   DC paths.
 
+Input-referred noise above the limit
+------------------------------------
+
+- **Failed.** The noise estimate was 508 uV at tt against 400 uV. The output noise of both OTAs stayed flat, at
+  about 20 nV/sqrt(Hz) for the SHA in hold and 35 nV/sqrt(Hz) for the MDAC in amplify, up to 200 MHz.
+- **Cause.** The nulling resistors were 8.8 and 13 kOhm, five to eight times 1/gm2. Above the zero the
+  compensation branch acts as the resistor alone, so the loop gain falls as gm1 Rz gm2 / (s CL) and the closed
+  loops reached about 200 MHz, whatever the Miller capacitor.
+- **Tried.** Each attempt was a hand run of the noise deck, with the output noise of the SHA in hold and of the
+  MDAC in amplify, and then the SHA and stability benches at their worst corners.
+
+  1. Miller capacitors three times larger, Rz kept: 291 and 513 uV at tt against 314 and 560 uV. The
+     high-frequency loop gain does not depend on Cc.
+  2. Second stages twice as wide: 561 and 901 uV. A larger gm2 raises that loop gain further.
+  3. Rz of 3.1 kOhm in both OTAs, with Cc 1.5 times larger in the SHA OTA and twice as large in the MDAC OTA:
+     310 uV input-referred at tt. The SHA hold error at ss_cold rose to 0.66 mV against 0.5 mV. The held value
+     had settled, so the error comes from the sampling phase, and it grew with the SHA's Cc (1.6 mV at tt with
+     Cc doubled). With the SHA's Cc kept and Rz of 4.1 kOhm, the hold error was 0.34 mV, but the SHA's phase
+     margin fell to 57 deg at ff_hot.
+  4. SHA OTA with Rz of 4.1 kOhm and Cc 1.25 times larger, MDAC OTA with Rz of 3.1 kOhm and Cc three times
+     larger: 371 uV at ff_hot, 64 deg of SHA phase margin at ff_hot and 0.46 mV of SHA hold error at ss_cold.
+- **Not adopted.** In single bench runs, attempt 4 met the noise, hold error, residue and phase margin rows at
+  every corner, the offset row at tt, and start-up at tt, ss_cold and ss_hot. With it, the conversion run at tt
+  stopped in the way described below with four of six solver settings. A fifth (chgtol of 1e-15) had not
+  finished after 23 min, and the sixth (trtol of 3) converted with 0.125 LSB of error but took 22 min, over
+  the 20 min that the run may take at ss_hot. The OTAs went back
+  to their sizes before the attempts, and the noise row stays on ``signoff/pending``. Attempt 4 also left the
+  SHA within 8 % of three limits at once (noise, its phase margin and its hold error), so a next SHA revision
+  has to look at the sampling error first.
+
 Conversion run stopped on clock edges
 -------------------------------------
 
@@ -74,16 +104,24 @@ Conversion run stopped on clock edges
 - **Fix.** The run uses the sparse solver, abstol of 0.1 nA, vntol of 10 uV and itl4 of 100. A 4 us trial with
   these settings passed where the others stopped, and the full run at tt converts with no error.
 
-Conversion run stops at ss_cold (open)
---------------------------------------
+Conversion run stops a few ns after a clock edge (open)
+-------------------------------------------------------
 
-- **Failed.** In the whole sign-off run, the conversion run converted at tt, ss_hot and ff_hot, but at ss_cold
-  it stopped with "timestep too small, cause unrecorded" at 27.2 us, a few ns after lat rose.
-- **Cause.** Not found yet. Every such stop came a few ns after lat rose, while both comparators regenerate.
-- **Tried.** A step limit of 2 ns or 1 ns, and hysteresis on the bridges that read the comparators, only moved
-  the stop at ss_cold (to 37.2, 13.5 and 27.2 us). reltol of 5e-4 let ss_cold convert all nine inputs with
-  0.23 LSB of error, but then tt and ff_hot stopped the same way, so the run keeps reltol 1e-3 and the miss
-  stands on ``signoff/pending``.
+- **Failed.** The conversion run stops with "timestep too small", at a time 4 to 6 ns after a clock edge, at
+  some corners and not at others. In the sign-off run, ss_cold stopped at 27.2 us.
+- **Cause.** Not found. The two stops that we traced fell where a tap of the clock generator's delay line
+  switched, while some slow-stage outputs swung up to 0.4 V below ground. ngspice cuts the step down to its
+  floor of 5e-20 s and Newton still fails, with no node named or with vrefp or ibias named, which are simply
+  the first free nodes of the matrix. The run stops in the same way with the bridges and d_cosim taken out,
+  with ideal resistors in place of every rppd, and with larger pivot thresholds. The clock generator alone ran
+  180 clocks at ss_cold with the same settings and did not stop.
+- **Tried.** Step limits of 1 and 2 ns, hysteresis on the bridges, reltol of 5e-4 and 7e-4, abstol of 1e-9 and
+  1e-11, vntol of 3e-5, cshunt of 1e-17 to 1e-15 F, gmin of 1e-11, chgtol of 1e-13 and 1e-15, trtol of 3, the
+  trapezoidal rule, and first-order Gear, which ran over 40 min at tt. Each moved the stops from one corner to
+  another. None of the settings that we ran at all four corners cleared all four; the others were run at tt
+  only.
+- **Status.** The run keeps reltol 1e-3 with the OTAs as built, which converted at tt, ss_hot and ff_hot in
+  the sign-off run; ss_cold stays on ``signoff/pending``.
 
 Conversion run stopped on the reference pin
 -------------------------------------------
@@ -112,3 +150,14 @@ Clock generator latches came up in either state
   the solver found.
 - **Fix.** A clock-present node, charged by each phic pulse, opens the latches while the clock is stopped. A weak
   feedback nmos and a high-threshold inverter keep that node at a logic level at DC.
+
+Conversion run failed at tt in CI
+---------------------------------
+
+- **Failed.** In the CI run of a submitted tree, the conversion run at tt failed, where the same run on the tree
+  before it had converted with no error.
+- **Cause.** Between the two trees the only circuit change was a revised comparator latch, with a pmos header,
+  outputs that reset low and neutralising capacitors. It had passed its block bench but had not been through a
+  conversion run.
+- **Fix.** The comparator went back to the latch that had converted, and the conversion run at tt again gave no
+  code error at 1.35 mW. The revised latch is not in the design until it passes a whole conversion.

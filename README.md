@@ -113,9 +113,9 @@ The conversion run is the longest bench. In the sign-off run above, its four cor
 
 | Corner | Wall time | Result |
 |---|---|---|
-| tt | 16.5 min | nine codes, 0 LSB |
-| ss_cold | stopped after 8.4 min | timestep too small at 27.2 us |
-| ss_hot | 15.5 min | nine codes, 0.23 LSB |
-| ff_hot | 16.1 min | nine codes, 0.13 LSB |
+| tt | 16.1 min | nine codes, 0 LSB |
+| ss_cold | stopped after 8.1 min | timestep too small at 27.2 us |
+| ss_hot | 15.2 min | nine codes, 0.23 LSB |
+| ff_hot | 16.2 min | nine codes, 0.13 LSB |
 
-A whole `.ci/run` took about 40 minutes there.
+A whole `.ci/run` took about 36 minutes there.

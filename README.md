@@ -48,8 +48,8 @@ extracted layout, since neither exists yet.
 At ss_cold the conversion run stopped with "timestep too small" at 27.2 us, so that corner has no codes; it is
 listed in `signoff/pending`. That stop and the noise miss are in `doc/failures.rst` with what we tried. A
 smaller nulling resistor and a larger Miller capacitor in both OTAs met the noise row (371 uV at ff_hot, in a
-single noise bench run on the schematic), but the conversion run at tt then stopped, so the design keeps the
-OTAs above. The absolute SHA hold gain, printed beside the hold error for the model, is 0.99988
+single noise bench run on the schematic), but the conversion run at tt then stopped, so the design keeps its
+present OTAs. The absolute SHA hold gain, printed beside the hold error for the model, is 0.99988
 at tt.
 
 The nine conversions at tt, from the same run:

@@ -71,8 +71,9 @@ Input-referred noise above the limit
 - **Cause.** The nulling resistors were 8.8 and 13 kOhm, five to eight times 1/gm2. Above the zero the
   compensation branch acts as the resistor alone, so the loop gain falls as gm1 Rz gm2 / (s CL) and the closed
   loops reached about 200 MHz, whatever the Miller capacitor.
-- **Tried.** Each attempt was a hand run of the noise deck, with the output noise of the SHA in hold and of the
-  MDAC in amplify, and then the SHA and stability benches at their worst corners.
+- **Tried.** Attempts 1 and 2 were hand runs of the noise deck at tt, giving the output noise of the SHA in
+  hold and of the MDAC in amplify. Attempts 3 and 4 were also run through ``signoff sim`` one bench at one
+  corner at a time: noise, sha, mdac and stability, and for attempt 4 also offset and startup.
 
   1. Miller capacitors three times larger, Rz kept: 291 and 513 uV at tt against 314 and 560 uV. The
      high-frequency loop gain does not depend on Cc.
@@ -87,9 +88,9 @@ Input-referred noise above the limit
 - **Not adopted.** In single bench runs, attempt 4 met the noise, hold error, residue and phase margin rows at
   every corner, the offset row at tt, and start-up at tt, ss_cold and ss_hot. With it, the conversion run at tt
   stopped in the way described below with four of six solver settings. A fifth (chgtol of 1e-15) had not
-  finished after 23 min, and the sixth (trtol of 3) converted with 0.125 LSB of error but took 22 min, over
-  the 20 min that the run may take at ss_hot. The OTAs went back
-  to their sizes before the attempts, and the noise row stays on ``signoff/pending``. Attempt 4 also left the
+  finished after 23 min, and the sixth (trtol of 3) converted with 0.125 LSB of error but took 22 min at tt.
+  The run may take at most 20 min at ss_hot, which has run about as long as tt; we did not run it at ss_hot.
+  The OTAs went back to their sizes before the attempts, and the noise row stays on ``signoff/pending``. Attempt 4 also left the
   SHA within 8 % of three limits at once (noise, its phase margin and its hold error), so a next SHA revision
   has to look at the sampling error first.
 
@@ -107,14 +108,15 @@ Conversion run stopped on clock edges
 Conversion run stops a few ns after a clock edge (open)
 -------------------------------------------------------
 
-- **Failed.** The conversion run stops with "timestep too small", at a time 4 to 6 ns after a clock edge, at
-  some corners and not at others. In the sign-off run, ss_cold stopped at 27.2 us.
+- **Failed.** The conversion run stops with "timestep too small" at some corners and not at others, most often
+  4 to 6 ns after a clock edge, once 19 ns after a rising edge. In the sign-off run, ss_cold stopped at 27.2 us.
 - **Cause.** Not found. The two stops that we traced fell where a tap of the clock generator's delay line
   switched, while some slow-stage outputs swung up to 0.4 V below ground. ngspice cuts the step down to its
-  floor of 5e-20 s and Newton still fails, with no node named or with vrefp or ibias named, which are simply
-  the first free nodes of the matrix. The run stops in the same way with the bridges and d_cosim taken out,
+  floor of 5e-20 s without accepting a time point. It names no node, or vrefp or ibias, which are the first
+  free nodes in the matrix order: moving the reference sources to the end of the deck moved the name from vrefp
+  to ibias. In 5 us trials at ff_hot, the run stopped in the same way with the bridges and d_cosim taken out,
   with ideal resistors in place of every rppd, and with larger pivot thresholds. The clock generator alone ran
-  180 clocks at ss_cold with the same settings and did not stop.
+  180 clocks at ss_cold with the conversion run's settings and did not stop.
 - **Tried.** Step limits of 1 and 2 ns, hysteresis on the bridges, reltol of 5e-4 and 7e-4, abstol of 1e-9 and
   1e-11, vntol of 3e-5, cshunt of 1e-17 to 1e-15 F, gmin of 1e-11, chgtol of 1e-13 and 1e-15, trtol of 3, the
   trapezoidal rule, and first-order Gear, which ran over 40 min at tt. Each moved the stops from one corner to

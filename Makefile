@@ -1,13 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
+RECORDS := tb/records.toml
 CONVERT_LOG := build/signoff/adc.sim.convert/spec/convert/tt/command.log
+TABLE := sed -n '/^ *input V/,/^power_mw/p'
 
-.PHONY: convert test pytest signoff gmid rtl clean
+.PHONY: convert test pytest signoff gmid rtl sweep ripple crossings clean
 
 # CONVERTER AT TYPICAL
 convert:
 	signoff sim $(CONFIG) convert --corner tt
-	@sed -n '/^ *input V/,/^power_mw/p' $(CONVERT_LOG)
+	@$(TABLE) $(CONVERT_LOG)
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
@@ -15,8 +17,36 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run whole, and the second runs even when the first fails.
 signoff:
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/sha.toml || status=1; \
+	exit $$status
+
+# RECORDS OUTSIDE CI
+sweep:
+	signoff sim $(RECORDS) sweep --corner tt
+	@$(TABLE) build/signoff/records.sim.sweep/spec/sweep/tt/command.log
+
+ripple:
+	signoff sim $(RECORDS) steady --corner tt
+	@$(TABLE) build/signoff/records.sim.steady/spec/steady/tt/command.log
+	signoff sim $(RECORDS) ripple --corner tt
+	@$(TABLE) build/signoff/records.sim.ripple/spec/ripple/tt/command.log
+
+# Each block's shortest bench at the points that the ranges allow and the corners leave out, and a whole
+# conversion with VDD and VDDD at opposite limits.
+BLOCK_BENCHES := clockgen comparator levels sha mdac stability startup
+SIM_CROSSING := signoff sim $(RECORDS) $(BLOCK_BENCHES) --samples 0
+
+crossings:
+	$(SIM_CROSSING) --corner ff_hot --at vdd=3.0 --at vddd=1.08 --out build/crossings/ff_hot_low_supply
+	$(SIM_CROSSING) --corner ss_cold --at vdd=3.6 --at vddd=1.32 --out build/crossings/ss_cold_high_supply
+	$(SIM_CROSSING) --corner ss_passives_bcs --out build/crossings/ss_passives_bcs
+	$(SIM_CROSSING) --corner ff_passives_wcs --out build/crossings/ff_passives_wcs
+	signoff sim $(RECORDS) convert --corner ss_cold --at vddd=1.32 --out build/crossings/ss_cold_vddd_high
+	signoff sim $(RECORDS) convert --corner ss_cold --at vdd=3.6 --out build/crossings/ss_cold_vdd_high
 
 # GM/ID TABLE
 gmid:

@@ -60,12 +60,12 @@ def digit(traces, time, supply):
 
 # CYCLES
 
-def cycles(traces, first, count, supply):
+def cycles(traces, first, count, supply, stride=1):
     """Per input level: the input, the SHA's held value, the digit, the residue at the end of amplify, its drift over
-    the last 10 ns, and Vref."""
+    the last 10 ns, and Vref. A level is held in clock first + 1 + stride * level."""
     found = []
     for level in range(count):
-        start = (first + level + 1) * PERIOD
+        start = (first + 1 + stride * level) * PERIOD
         # The residue is read just before phic falls, which is the SHA's sampling instant and the end of amplify.
         residue_time = falling_edge(traces, "phic", start + PERIOD, start + PERIOD + PHIC_SEARCH, supply) - 0.5e-9
         found.append({
@@ -99,8 +99,8 @@ def sha_figures(folder, first, count, supply):
     return {"hold_error_mv": error * 1e3, "hold_error_conventional_mv": error_conventional * 1e3, "hold_gain": gain}
 
 
-def mdac_figures(folder, first, count, supply):
-    found = cycles(read_traces(folder / "mdac.txt", SIGNALS), first, count, supply)
+def mdac_figures(folder, first, count, supply, stride=2):
+    found = cycles(read_traces(folder / "mdac.txt", SIGNALS), first, count, supply, stride)
     digits = sorted({cycle["digit"] for cycle in found})
     if digits != [-1, 0, 1]:
         raise MeasureError(f"the inputs gave the digits {digits}, not all of -1, 0 and 1")

@@ -1,3 +1,5 @@
+import argparse
+import math
 import os
 import re
 import subprocess
@@ -10,12 +12,12 @@ from cyclic import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 3e6
-RESET_END = 10e-6 + PERIOD / 4
-FIRST_START = 31                       # the first clock rise after reset, which starts the warm-up conversion
-CONVERSIONS = 10                       # one warm-up and nine measured
+RESET_END = 4e-6 + PERIOD / 4          # just longer than the slowest start-up of the startup bench
+FIRST_START = math.ceil(RESET_END / PERIOD)   # the first clock rise after reset, which starts the warm-up conversion
+PER_RUN = 3                            # measured conversions in one transient
+CONVERSIONS = PER_RUN + 1              # with the warm-up conversion
 INPUTS = [0.0, 0.5, -0.5, 0.2515, -0.2515, 0.9985, -0.9985, 0.1237, -0.7771]
 COMMON_MODE = 1.65
-SOURCES = ["vdd", "vddd", "vrefp", "vrefn", "vcm"]
 BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 
 
@@ -53,23 +55,39 @@ def pwl(steps, side, edge=1e-9):
 
 # DECK
 
-def deck(header, netlist, vdd, vddd, inputs, program):
-    stop = read_time(CONVERSIONS - 1) + PERIOD
+def supply(vdd, ripple, group=0):
+    """VDD ramping up over the first microsecond, with a sine of the given amplitude in V and frequency in Hz.
+
+    Each group starts the sine at the phase that it would have reached after the conversions of the groups before,
+    so the groups together see the ripple as one long run would."""
+    ramp = f"pwl(0 0 1u {vdd})"
+    if not ripple:
+        return f"vvdd vdd 0 {ramp}"
+    amplitude, frequency = ripple
+    phase = 360 * ((frequency * group * PER_RUN * 12 * PERIOD) % 1)
+    return f"vvdd vdd_steady 0 {ramp}\nvripple vdd vdd_steady sin(0 {amplitude} {frequency} 0 0 {phase:.3f})"
+
+
+def deck(header, netlist, vdd, vddd, inputs, program, ripple=None, group=0):
+    """One transient: reset, a warm-up conversion of the first input, then one conversion of each input."""
+    conversions = len(inputs) + 1
+    stop = read_time(conversions - 1) + PERIOD
     steps = input_steps([inputs[0]] + list(inputs))
     measures = []
-    for index in range(CONVERSIONS):
+    for index in range(conversions):
         at = read_time(index)
         measures += [f".meas tran c{index}_{name} find v({name}) at={at:.6e}" for name in BITS + ["done"]]
         measures.append(f".meas tran c{index}_idle find v(done) at={at - 2 * PERIOD:.6e}")
-    return f"""whole converter, ten DC conversions
+    return f"""whole converter, {conversions} DC conversions
 .include {header}
 .include {netlist}
+.include {ROOT}/ip/core.spice
 .include {ROOT}/ip/adc.spice
 .model sequencer_cosim d_cosim simulation="ivlng" sim_args=["{program}"]
 
 * SUPPLIES AND REFERENCES
 * Both supplies ramp up over the first microsecond of the reset, so the run starts from a powered-down state.
-vvdd vdd 0 pwl(0 0 1u {vdd})
+{supply(vdd, ripple, group)}
 vvddd vddd 0 pwl(0 0 1u {vddd})
 vvrefp vrefp_source 0 2.15
 rrefp vrefp_source vrefp 10
@@ -99,7 +117,7 @@ xload_done done 0 cparasitic c=50f
 * keeps its default of 7. rshunt gives floating capacitor plates a DC path for the operating point.
 * itl4 lets a hard time point iterate longer before ngspice cuts the step. With abstol of 0.1 nA and vntol of
 * 10 uV, far below 1 LSB, the run passes the clock edges at tt, ss_hot and ff_hot; at ss_cold it still stops.
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12 xtrtol=7 itl4=100
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 xtrtol=7 itl4=100
 {chr(10).join(measures)}
 .control
 save v(done) {' '.join(f'v({name})' for name in BITS)} v(vdd) v(vddd) v(vrefp) v(vrefn) v(vcm) v(ibias) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
@@ -124,9 +142,9 @@ def read_measures(text):
     return found
 
 
-def codes(found, vddd):
+def codes(found, vddd, conversions=CONVERSIONS):
     result = []
-    for index in range(CONVERSIONS):
+    for index in range(conversions):
         names = [f"c{index}_{name}" for name in BITS + ["done", "idle"]]
         if missing := [name for name in names if name not in found]:
             raise ConvertError(f"no value for {', '.join(missing[:3])}: the simulation stopped early or a measure failed")
@@ -148,31 +166,83 @@ def read_power(path):
     return table[:, 0], table[:, 1]
 
 
-def main():
+def groups(inputs):
+    """The inputs in runs of PER_RUN, in order."""
+    if not inputs:
+        raise ConvertError("no inputs to convert")
+    return [list(inputs[k:k + PER_RUN]) for k in range(0, len(inputs), PER_RUN)]
+
+
+def check_setup(environment):
+    """The files and the kit that a run needs, before any simulation starts."""
+    kit = environment.get("PDK", "ihp-sg13g2")
+    if not (Path(environment.get("PDK_ROOT", "")) / kit).is_dir():
+        raise ConvertError(f"kit {kit} is not in PDK_ROOT ({environment.get('PDK_ROOT', 'unset')})")
+    if not (Path(environment["PDK_ROOT"]) / kit / "libs.tech/ngspice/models/cornerMOShv.lib").is_file():
+        raise ConvertError(f"kit {kit} has no sg13_hv models for ngspice")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if name not in environment:
+            raise ConvertError(f"{name} is not set: run the bench through signoff")
+        if not Path(environment[name]).exists():
+            raise ConvertError(f"{name} names {environment[name]}, which does not exist")
+    for path in (ROOT / "rtl/sequencer.sv", ROOT / "ip/adc.spice", ROOT / "ip/core.spice"):
+        if not path.is_file():
+            raise ConvertError(f"{path} is missing")
+
+
+def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None):
+    """Run every group of inputs as its own transient, side by side, one ngspice thread each. Returns the codes in
+    the order of the inputs and the mean power over the measured conversions."""
+    runs = []
+    for index, group in enumerate(groups(inputs)):
+        part = folder / f"part{index}"
+        part.mkdir(exist_ok=True)
+        (part / "convert.sp").write_text(deck(header, netlist, vdd, vddd, group, program, ripple, index))
+        log = open(part / "convert.log", "w")
+        runs.append((part, group, log, subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=part, stdout=log, stderr=subprocess.STDOUT)))
+    found, energy = [], []
+    try:
+        for part, group, log, process in runs:
+            process.wait()
+            output = (part / "convert.log").read_text(errors="replace")
+            if process.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output):
+                raise ConvertError(f"ngspice failed (exit {process.returncode}); see {part / 'convert.log'}")
+            found += codes(read_measures(output), vddd, len(group) + 1)[1:]
+            times, power = read_power(part / "power.txt")
+            energy.append(measure.average_power(times, power, conversion_start(1), conversion_start(len(group) + 1)) * len(group))
+    finally:
+        # A failed group stops the others, which would only spend the cores.
+        for part, group, log, process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+    return found, sum(energy) / len(inputs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the whole converter on transistors, DC inputs at one corner")
+    parser.add_argument("inputs", nargs="*", type=float, help="differential inputs in V (default: the nine of sign-off)")
+    parser.add_argument("--ripple", nargs=2, type=float, metavar=("VOLTS", "HERTZ"), help="sine amplitude and frequency on VDD")
+    args = parser.parse_args(argv)
+    inputs = args.inputs or INPUTS
+    check_setup(os.environ)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     program = folder / "sequencer.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl/sequencer.sv")], check=True)
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vddd, INPUTS, program.name)
-    (folder / "convert.sp").write_text(text)
-    with open(folder / "convert.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "convert.log").read_text(errors="replace")
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output):
-        raise ConvertError(f"ngspice failed (exit {done.returncode}); see {folder / 'convert.log'}")
-    found = codes(read_measures(output), vddd)[1:]
-    times, power = read_power(folder / "power.txt")
-    watts = measure.average_power(times, power, conversion_start(1), conversion_start(CONVERSIONS))
+    found, watts = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vddd, inputs, program,
+                            args.ripple)
     print(f"{'input V':>9} {'code':>5} {'ideal':>5}")
-    for vin, code in zip(INPUTS, found):
+    for vin, code in zip(inputs, found):
         print(f"{vin:9.4f} {code:5d} {measure.ideal_code(vin):5d}")
-    print(f"code_error_lsb = {measure.code_error_lsb(INPUTS, found):.3f}")
+    print(f"code_error_lsb = {measure.code_error_lsb(inputs, found):.3f}")
     print(f"power_mw = {watts * 1e3:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ConvertError, measure.MeasureError, subprocess.CalledProcessError, KeyError) as error:
+    except (ConvertError, measure.MeasureError, subprocess.CalledProcessError, KeyError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,4 @@
+import argparse
 import os
 import shutil
 import subprocess
@@ -41,9 +42,19 @@ def deck(device, sign):
     return "\n".join(lines) + "\n"
 
 
-def simulate(device, sign, folder):
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
+def kit_start_file(kit):
+    """The kit's ngspice start-up file, which loads its device models; a missing kit or file stops the build."""
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / kit).is_dir():
+        raise SystemExit(f"gmid: kit {kit} is not in PDK_ROOT ({root or 'unset'})")
+    spiceinit = Path(root) / kit / "libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise SystemExit(f"gmid: {spiceinit} is missing, so ngspice would load no models of kit {kit}")
+    return spiceinit
+
+
+def simulate(device, sign, folder, kit):
+    shutil.copy(kit_start_file(kit), folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as handle:
         handle.write("set num_threads=1\n")
     (folder / "sweep.sp").write_text(deck(device, sign))
@@ -52,7 +63,7 @@ def simulate(device, sign, folder):
     result = subprocess.run(
         ["ngspice", "-b", "sweep.sp"],
         cwd=folder,
-        env={**os.environ, "PDK": "ihp-sg13g2"},
+        env={**os.environ, "PDK": kit},
         capture_output=True,
         text=True,
     )
@@ -81,17 +92,24 @@ def rows(device, data):
             yield device, length, target, at(ids) / WIDTH_UM * 1e6, at(gm / gds), at(gm / (2 * np.pi * cgg)) / 1e6
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="gm/ID table of the sg13_hv devices from ngspice sweeps")
+    parser.add_argument("--kit", default="ihp-sg13g2", help="kit folder under PDK_ROOT")
+    parser.add_argument("--output", type=Path, default=TABLE)
+    args = parser.parse_args(argv)
+    kit_start_file(args.kit)
+    if not args.output.parent.is_dir():
+        raise SystemExit(f"gmid: the folder of {args.output} does not exist")
     table = []
     with tempfile.TemporaryDirectory(prefix="gmid_") as name:
         for device, sign in DEVICES:
-            table += rows(device, simulate(device, sign, Path(name)))
-    with open(TABLE, "w") as handle:
+            table += rows(device, simulate(device, sign, Path(name), args.kit))
+    with open(args.output, "w") as handle:
         handle.write(f"# {COMMAND}: tt, 27 C, |Vds| = {VDS} V, Vsb = 0, W = {WIDTH_UM:g} um\n")
         handle.write(",".join(COLUMNS) + "\n")
         for device, length, gm_id, id_w, gm_gds, ft in table:
             handle.write(f"{device},{length:g},{gm_id:g},{id_w:.4g},{gm_gds:.4g},{ft:.4g}\n")
-    print(f"wrote {TABLE} ({len(table)} rows)")
+    print(f"wrote {args.output} ({len(table)} rows)")
 
 
 if __name__ == "__main__":

@@ -105,25 +105,24 @@ Conversion run stopped on clock edges
 - **Fix.** The run uses the sparse solver, abstol of 0.1 nA, vntol of 10 uV and itl4 of 100. A 4 us trial with
   these settings passed where the others stopped, and the full run at tt converts with no error.
 
-Conversion run stops a few ns after a clock edge (open)
--------------------------------------------------------
+Conversion run stops a few ns after a clock edge
+------------------------------------------------
 
-- **Failed.** The conversion run stops with "timestep too small" at some corners and not at others, most often
-  4 to 6 ns after a clock edge, once 19 ns after a rising edge. In the sign-off run, ss_cold stopped at 27.2 us.
-- **Cause.** Not found. The two stops that we traced fell where a tap of the clock generator's delay line
-  switched, while some slow-stage outputs swung up to 0.4 V below ground. ngspice cuts the step down to its
-  floor of 5e-20 s without accepting a time point. It names no node, or vrefp or ibias, which are the first
-  free nodes in the matrix order: moving the reference sources to the end of the deck moved the name from vrefp
-  to ibias. In 5 us trials at ff_hot, the run stopped in the same way with the bridges and d_cosim taken out,
-  with ideal resistors in place of every rppd, and with larger pivot thresholds. The clock generator alone ran
-  180 clocks at ss_cold with the conversion run's settings and did not stop.
-- **Tried.** Step limits of 1 and 2 ns, hysteresis on the bridges, reltol of 5e-4 and 7e-4, abstol of 1e-9 and
-  1e-11, vntol of 3e-5, cshunt of 1e-17 to 1e-15 F, gmin of 1e-11, chgtol of 1e-13 and 1e-15, trtol of 3, the
-  trapezoidal rule, and first-order Gear, which ran over 40 min at tt. Each moved the stops from one corner to
-  another. None of the settings that we ran at all four corners cleared all four; the others were run at tt
-  only.
-- **Status.** The run keeps reltol 1e-3 with the OTAs as built, which converted at tt, ss_hot and ff_hot in
-  the sign-off run; ss_cold stays on ``signoff/pending``.
+- **Failed.** The conversion run stopped with "timestep too small" at some corners and not at others, most often
+  4 to 6 ns after a clock edge. In the first cut's sign-off run, ss_cold stopped at 27.2 us. Split into three
+  transients of three conversions, the run stopped at tt at 7.84 us, 5.17 us and 7.35 us.
+- **Cause.** Three nodes left the rails at clock edges. The first delay stage of the clock generator drove its
+  tap to -1.19 V and +3.84 V. The CLK level shifter's cross-coupled node went to -0.46 V at every falling CLK
+  edge, through the gate-drain capacitance of its 4 um pull-down into a node of a few fF, and the stop at 5.17 us
+  fell 5 ns after such an edge. A NAND stack node in the clock generator floated and was driven 0.35 V below
+  ground. Each such node forward-biases junctions in a few picoseconds, and ngspice's Newton solve then returns
+  NaN on every node, which no smaller step recovers from.
+- **Fix.** The clock generator's delay line is now rppd into cap_cmim stages squared by inverters, and its stack
+  nodes no longer float through an edge. Each side of the level shifter carries 13 fF of cap_cmim. With these, a
+  whole-run save at 5.05 to 5.25 us showed no node of the core more than 0.24 V beyond a rail. At reltol 1e-3 a
+  transient still stopped at 19.5 us, during a comparator decision, so the conversion deck uses reltol 1e-4, as
+  the block benches do. Rerun: ``signoff sim signoff/adc.toml convert --corner tt`` (three transients of about
+  9.5 min of one core each at tt).
 
 Conversion run stopped on the reference pin
 -------------------------------------------
@@ -163,3 +162,12 @@ Conversion run failed at tt in CI
   conversion run.
 - **Fix.** The comparator went back to the latch that had converted, and the conversion run at tt again gave no
   code error at 1.35 mW. The revised latch is not in the design until it passes a whole conversion.
+
+MDAC bench without its real load
+--------------------------------
+
+- **Failed.** The MDAC bench held SAMPLE high, so the SHA sampled the pins in every clock and its hold
+  capacitors never loaded the MDAC while it settled.
+- **Fix.** SAMPLE is high in every other clock, as the sequencer raises it in c0. In the clock after, the MDAC
+  amplifies the held input while the SHA samples its residue through phi2f, and the bench reads one level every
+  two clocks. Rerun: ``signoff sim signoff/adc.toml mdac --corner tt`` (0.18 mV at tt).

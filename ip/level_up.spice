@@ -10,6 +10,11 @@ xm_down_a side_a in vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=
 xm_down_b side_b in_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_up_a side_a side_b vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_up_b side_b side_a vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The input edge couples through the pull-down's gate-drain capacitance into these small nodes, and took side_a
+* to -0.46 V at each falling CLK edge, a few ns before the conversion run stopped. 13 fF a side keeps them within
+* the rails.
+xc_a side_a vss cap_cmim w=3u l=3u
+xc_b side_b vss cap_cmim w=3u l=3u
 
 * OUTPUT BUFFERS
 xm_ob_n out_b side_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load on side_b

@@ -7,23 +7,32 @@ mdac: residue at the end of phi2 for each digit
 .include ../ip/sha.spice
 .include ../ip/mdac.spice
 .include ../ip/comparator.spice
-.param sample_level={vddd} last_level=0
 .include core.inc
 
-* INPUT, ONE LEVEL A CLOCK AFTER 8 CLOCKS OF START-UP
-* The levels give each digit three times, with residues across the range.
+* SEQUENCER LEVELS
+* SAMPLE is high in every other clock from clock 8 on, as the sequencer raises it in c0. In the clock after, the
+* MDAC amplifies the held input while the SHA samples its residue, as in every cycle of a conversion.
+vsample sample_source 0 pulse(0 {vddd} {8*period + 1n} 1n 1n {period - 1n} {2*period})
+rsample sample_source sample_lv 1k
+vlast last_lv 0 0
+
+* INPUT, ONE LEVEL EVERY TWO CLOCKS AFTER 8 CLOCKS OF START-UP
+* The levels give each digit three times, with residues across the range. Each changes a quarter period after
+* the clock rises in the clock where the SHA holds the residue.
 vinp inp_source 0 pwl(
-+ 0 1.2000 3083.330n 1.2000 3084.330n 1.3500 3416.663n 1.3500 3417.663n 1.4750 3749.996n 1.4750
-+ 3750.996n 1.5750 4083.329n 1.5750 4084.329n 1.6600 4416.662n 1.6600 4417.662n 1.7250 4749.995n 1.7250
-+ 4750.995n 1.8250 5083.328n 1.8250 5084.328n 1.9500 5416.661n 1.9500 5417.661n 2.1000)
++ 0 1.2000 3416.663n 1.2000 3417.663n 1.3500 4083.329n 1.3500 4084.329n 1.4750
++ 4749.995n 1.4750 4750.995n 1.5750 5416.661n 1.5750 5417.661n 1.6600 6083.327n 1.6600
++ 6084.327n 1.7250 6749.993n 1.7250 6750.993n 1.8250 7416.659n 1.8250 7417.659n 1.9500
++ 8083.325n 1.9500 8084.325n 2.1000)
 vinn inn_source 0 pwl(
-+ 0 2.1000 3083.330n 2.1000 3084.330n 1.9500 3416.663n 1.9500 3417.663n 1.8250 3749.996n 1.8250
-+ 3750.996n 1.7250 4083.329n 1.7250 4084.329n 1.6400 4416.662n 1.6400 4417.662n 1.5750 4749.995n 1.5750
-+ 4750.995n 1.4750 5083.328n 1.4750 5084.328n 1.3500 5416.661n 1.3500 5417.661n 1.2000)
++ 0 2.1000 3416.663n 2.1000 3417.663n 1.9500 4083.329n 1.9500 4084.329n 1.8250
++ 4749.995n 1.8250 4750.995n 1.7250 5416.661n 1.7250 5417.661n 1.6400 6083.327n 1.6400
++ 6084.327n 1.5750 6749.993n 1.5750 6750.993n 1.4750 7416.659n 1.4750 7417.659n 1.3500
++ 8083.325n 1.3500 8084.325n 1.2000)
 
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
-tran 1n 6.1u
+tran 1n 8.8u
 wrdata mdac.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 .endc
 .end

@@ -7,8 +7,12 @@ offset: SHA and MDAC errors at zero input under mismatch
 .include ../ip/sha.spice
 .include ../ip/mdac.spice
 .include ../ip/comparator.spice
-.param sample_level={vddd} last_level=0
 .include core.inc
+
+* SEQUENCER LEVELS
+* SAMPLE is held high, so the SHA takes the pins in every clock.
+vsample sample_lv 0 {vddd}
+vlast last_lv 0 0
 
 * ZERO INPUT
 vinp inp_source 0 1.65

@@ -7,8 +7,12 @@ sha: held value over the input range, with and without phic
 .include ../ip/sha.spice
 .include ../ip/mdac.spice
 .include ../ip/comparator.spice
-.param sample_level={vddd} last_level=0
 .include core.inc
+
+* SEQUENCER LEVELS
+* SAMPLE is held high, so the SHA takes the pins in every clock.
+vsample sample_lv 0 {vddd}
+vlast last_lv 0 0
 
 * INPUT, ONE LEVEL A CLOCK AFTER 8 CLOCKS OF START-UP
 * Each level changes a quarter period after the clock rises, while the SHA holds.

@@ -7,8 +7,12 @@ startup: supply ramp to settled bias and OTA output common modes
 .include ../ip/sha.spice
 .include ../ip/mdac.spice
 .include ../ip/comparator.spice
-.param sample_level={vddd} last_level=0
 .include core.inc
+
+* SEQUENCER LEVELS
+* SAMPLE is held high, so the SHA takes the pins in every clock.
+vsample sample_lv 0 {vddd}
+vlast last_lv 0 0
 
 * ZERO INPUT
 vinp inp_source 0 1.65

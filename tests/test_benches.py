@@ -19,33 +19,33 @@ def _write(path, names, functions, stop):
     np.savetxt(path, np.column_stack(columns))
 
 
-def _stepped(levels, first, scale=1.0, offset=0.0):
-    """A differential value that holds level k from the clock rise (first + k + 1) periods in."""
+def _stepped(levels, first, scale=1.0, offset=0.0, stride=1):
+    """A differential value that holds level k from the clock rise (first + 1 + stride k) periods in."""
     def value(t):
-        k = min(max(int(t / PERIOD) - first - 1, 0), len(levels) - 1)
+        k = min(max((int(t / PERIOD) - first - 1) // stride, 0), len(levels) - 1)
         return scale * levels[k] + offset
     return value
 
 
-def _mdac_traces(tmp_path, levels, first, residue_offset=0.0, name="mdac.txt"):
+def _mdac_traces(tmp_path, levels, first, residue_offset=0.0, name="mdac.txt", stride=2):
     vref = 1.0
     digits = [1 if v > 0.25 else -1 if v < -0.25 else 0 for v in levels]
     residues = [2 * v - d * vref + residue_offset for v, d in zip(levels, digits)]
-    held = _stepped(levels, first)
+    held = _stepped(levels, first, stride=stride)
 
     def residue(t):
-        k = min(max(int(t / PERIOD) - first - 2, 0), len(levels) - 1)
+        k = min(max((int(t / PERIOD) - first - 2) // stride, 0), len(levels) - 1)
         return residues[k]
 
     functions = {
         "inp": lambda t: 1.65 + held(t) / 2, "inn": lambda t: 1.65 - held(t) / 2,
         "hold_p": lambda t: 1.65 + held(t) / 2, "hold_n": lambda t: 1.65 - held(t) / 2,
         "res_p": lambda t: 1.65 + residue(t) / 2, "res_n": lambda t: 1.65 - residue(t) / 2,
-        "high": lambda t: 3.3 * (_stepped(levels, first)(t) > 0.25),
-        "low": lambda t: 3.3 * (_stepped(levels, first)(t) > -0.25),
+        "high": lambda t: 3.3 * (held(t) > 0.25),
+        "low": lambda t: 3.3 * (held(t) > -0.25),
         "vrefp": lambda t: 2.15, "vrefn": lambda t: 1.15,
     }
-    _write(tmp_path / name, benches.SIGNALS, functions, (first + len(levels) + 3) * PERIOD)
+    _write(tmp_path / name, benches.SIGNALS, functions, (first + stride * len(levels) + 3) * PERIOD)
 
 
 def test_mdac_residue_error_is_found_for_each_digit(tmp_path):
@@ -64,6 +64,14 @@ def test_mdac_sees_a_swapped_digit(tmp_path):
     (tmp_path / "swapped.txt").rename(tmp_path / "mdac.txt")
     with pytest.raises(MeasureError):
         benches.mdac_figures(tmp_path, 2, len(levels), 3.3)
+
+
+def test_mdac_reads_a_level_every_other_clock(tmp_path):
+    levels = [-0.9, -0.6, -0.1, 0.1, 0.6, 0.9]
+    _mdac_traces(tmp_path, levels, 2, stride=1)
+    with pytest.raises(MeasureError):
+        benches.mdac_figures(tmp_path, 2, len(levels), 3.3)
+    assert benches.mdac_figures(tmp_path, 2, len(levels), 3.3, stride=1)["residue_error_mv"] < 0.01
 
 
 def test_mdac_needs_every_digit(tmp_path):

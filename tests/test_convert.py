@@ -1,7 +1,12 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from cyclic import convert
-from cyclic.convert import ConvertError, PERIOD
+from cyclic.convert import ConvertError, PERIOD, ROOT
 
 
 def _found(codes, vddd=1.2, done=True, idle=False):
@@ -16,7 +21,8 @@ def _found(codes, vddd=1.2, done=True, idle=False):
 
 def test_codes_read_the_bits_most_significant_first():
     codes = [0, 1, 512, 513, 1023, 768, 256, 300, 700, 5]
-    assert convert.codes(_found(codes), 1.2) == codes
+    assert convert.codes(_found(codes), 1.2, len(codes)) == codes
+    assert convert.codes(_found(codes), 1.2) == codes[:convert.CONVERSIONS]
 
 
 def test_codes_need_done_in_every_conversion():
@@ -30,8 +36,8 @@ def test_codes_refuse_done_held_high():
 
 
 def test_codes_refuse_a_missing_measure():
-    found = _found([5] * 10)
-    del found["c7_code3"]
+    found = _found([5] * 4)
+    del found["c3_code3"]
     with pytest.raises(ConvertError):
         convert.codes(found, 1.2)
 
@@ -53,5 +59,62 @@ def test_each_input_is_present_when_its_conversion_samples():
 
 def test_reads_fall_in_c11_after_reset():
     assert convert.read_time(0) > convert.RESET_END
+    assert convert.conversion_start(0) - PERIOD < convert.RESET_END
     assert convert.read_time(1) - convert.read_time(0) == pytest.approx(12 * PERIOD)
-    assert convert.read_time(convert.CONVERSIONS - 1) + PERIOD == pytest.approx(50.5e-6, abs=0.2e-6)
+    assert convert.read_time(convert.CONVERSIONS - 1) + PERIOD == pytest.approx(20.5e-6, abs=0.2e-6)
+
+
+def test_inputs_run_in_groups_of_three_in_order():
+    assert convert.groups(convert.INPUTS) == [convert.INPUTS[0:3], convert.INPUTS[3:6], convert.INPUTS[6:9]]
+    assert convert.groups([0.1, 0.2, 0.3, 0.4]) == [[0.1, 0.2, 0.3], [0.4]]
+    with pytest.raises(ConvertError):
+        convert.groups([])
+
+
+def test_deck_converts_the_first_input_twice():
+    text = convert.deck("header.spice", "cells.spice", 3.3, 1.2, [0.5, -0.5, 0.25], Path("sequencer.vvp"))
+    assert "4 DC conversions" in text
+    assert "c3_code0" in text and "c4_code0" not in text
+
+
+def _environment(tmp_path, **changes):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "3.3", "SIGNOFF_VDDD": "1.2",
+                   "PDK": "ihp-sg13g2"}
+    return {**environment, **changes}
+
+
+def _run(environment):
+    return subprocess.run([sys.executable, "-m", "cyclic.convert"], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_setup_accepts_the_kit_and_its_files(tmp_path):
+    convert.check_setup(_environment(tmp_path))
+
+
+def test_convert_stops_on_a_wrong_kit(tmp_path):
+    done = _run(_environment(tmp_path, PDK="nokit"))
+    assert done.returncode != 0
+    assert "kit nokit is not in PDK_ROOT" in done.stderr
+    assert not (tmp_path / "part0").exists()
+
+
+def test_convert_stops_on_a_missing_netlist(tmp_path):
+    done = _run(_environment(tmp_path, SIGNOFF_NETLIST=str(tmp_path / "missing.spice")))
+    assert done.returncode != 0
+    assert "missing.spice, which does not exist" in done.stderr
+    assert not (tmp_path / "part0").exists()
+
+
+def test_ripple_rides_on_the_supply_ramp():
+    assert convert.supply(3.3, None) == "vvdd vdd 0 pwl(0 0 1u 3.3)"
+    lines = convert.supply(3.3, (0.1, 1.0278e6)).split("\n")
+    assert lines == ["vvdd vdd_steady 0 pwl(0 0 1u 3.3)", "vripple vdd vdd_steady sin(0 0.1 1027800.0 0 0 0.000)"]
+
+
+def test_ripple_phase_carries_on_from_group_to_group():
+    # three conversions of 4 us are 12.3336 ripple cycles at 1.0278 MHz, so each group starts 0.3336 cycle later
+    assert convert.supply(3.3, (0.1, 1.0278e6), 1).endswith("sin(0 0.1 1027800.0 0 0 120.096)")
+    assert convert.supply(3.3, (0.1, 1.0278e6), 2).endswith("sin(0 0.1 1027800.0 0 0 240.192)")

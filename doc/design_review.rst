@@ -84,3 +84,62 @@ Second review
      - ``levels`` (rows level_up_crossings and level_down_crossings). ``convert`` at ss_cold with VDD 3.6 V and
        VDDD 1.08 V, run once outside CI, gave all nine codes with 0 LSB error. The opposite pairing is not run
        yet.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and benches, its short benches were rerun at single corners, and held-out DC
+inputs were converted on copies at tt. Each finding below was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The conversion run stops with "timestep too small" at ss_cold, and at tt with other inputs. The NaN
+       starts where the first delay stage of the clock generator drives its tap to -1.19 V and +3.84 V.
+     - critical
+     - A delay line of rppd into cap_cmim stages squared by inverters, the level shifter's inner nodes held
+       within the rails, and reltol 1e-4 in the conversion deck.
+     - ``convert`` at all five corners. ``clockgen`` prints max_excursion_mv (own row clock_excursion). The
+       input sweep with overload (``make sweep``) is written but not run yet.
+   * - The clock-gap figure leaves out phic falling before phi2s and phi2f fall, and ff at 3.6 V and -40 C gives
+       the shortest gaps.
+     - major
+     - The pairs join min_gap_ns, and ff_cold is a locked corner.
+     - ``clockgen`` at every corner (own row clock_gaps), with the gate and wire load of each phase.
+   * - The SHA OTA's unity-gain loop through the phi2e switches has 52 to 58 deg, and only the hold loop is
+       measured.
+     - major
+     - sha_pm_deg is to be the lower of the two loops, with the OTA compensated for both.
+     - Not built yet (pending row sha-unity-gain-loop).
+   * - The comparators are triode-input latches with no clocked tail, not StrongARMs, and their offset is not
+       measured.
+     - major
+     - StrongARM comparators with a clocked tail, input pairs in saturation and a 30-sample offset row.
+     - Not built yet (pending row comparator-strongarm).
+   * - Both OTAs sense the output common mode with 260 kOhm resistors, not switched-capacitor CMFB.
+     - major
+     - Switched-capacitor CMFB in both OTAs.
+     - Not built yet (pending row ota-sc-cmfb).
+   * - Input-referred noise is 508 uV at tt against 400 uV.
+     - major
+     - Nulling resistors near 1/gm2, Miller capacitors sized for the noise bandwidth.
+     - ``noise`` at every corner (row noise), still missed and pending.
+   * - The MDAC bench holds SAMPLE high, so the SHA never loads the MDAC while it settles.
+     - minor
+     - SAMPLE is high in every other clock, and the MDAC amplifies while the SHA samples its residue.
+     - ``mdac`` at every corner (row mdac_residue_error).
+   * - The whole CI took 36 minutes against a 30 minute aim, before the fifth corner and the drawn SHA.
+     - minor
+     - The nine conversions run as three transients of three, side by side, each with a 4 us reset and a
+       warm-up conversion.
+     - The ``.ci/run`` time recorded in the README.
+   * - With phic the SHA's hold error is 0.120 mV at tt against 0.038 mV with phic tied low, and nothing says
+       what the technique buys at this OTA gain.
+     - minor
+     - The datasheet sets both modes side by side at every corner, with their offsets under the same seeds.
+     - ``sha`` prints both hold errors at every corner. The datasheet part is not built yet.

@@ -12,7 +12,7 @@ from cyclic import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 3e6
-RESET_END = 4e-6 + PERIOD / 4          # just longer than the slowest start-up of the startup bench
+RESET_END = 4e-6 + PERIOD / 4          # longer than the slowest start-up, 1.5 us after the 1 us ramp
 FIRST_START = math.ceil(RESET_END / PERIOD)   # the first clock rise after reset, which starts the warm-up conversion
 PER_RUN = 3                            # measured conversions in one transient
 CONVERSIONS = PER_RUN + 1              # with the warm-up conversion

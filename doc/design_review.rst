@@ -137,7 +137,8 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
      - minor
      - The nine conversions run as three transients of three, side by side, each with a 4 us reset and a
        warm-up conversion.
-     - The ``.ci/run`` time recorded in the README.
+     - The ``.ci/run`` time is not recorded yet. Single-bench runs of every bench at every corner, seven at a
+       time on the 8 cores, took about 50 min.
    * - With phic the SHA's hold error is 0.120 mV at tt against 0.038 mV with phic tied low, and nothing says
        what the technique buys at this OTA gain.
      - minor

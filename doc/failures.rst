@@ -114,15 +114,15 @@ Conversion run stops a few ns after a clock edge
 - **Cause.** Three nodes left the rails at clock edges. The first delay stage of the clock generator drove its
   tap to -1.19 V and +3.84 V. The CLK level shifter's cross-coupled node went to -0.46 V at every falling CLK
   edge, through the gate-drain capacitance of its 4 um pull-down into a node of a few fF, and the stop at 5.17 us
-  fell 5 ns after such an edge. A NAND stack node in the clock generator floated and was driven 0.35 V below
-  ground. Each such node forward-biases junctions in a few picoseconds, and ngspice's Newton solve then returns
-  NaN on every node, which no smaller step recovers from.
-- **Fix.** The clock generator's delay line is now rppd into cap_cmim stages squared by inverters, and its stack
-  nodes no longer float through an edge. Each side of the level shifter carries 13 fF of cap_cmim. With these, a
-  whole-run save at 5.05 to 5.25 us showed no node of the core more than 0.24 V beyond a rail. At reltol 1e-3 a
-  transient still stopped at 19.5 us, during a comparator decision, so the conversion deck uses reltol 1e-4, as
-  the block benches do. Rerun: ``signoff sim signoff/adc.toml convert --corner tt`` (three transients of about
-  9.5 min of one core each at tt).
+  fell 5 ns after such an edge. At the stop, ngspice reported NaN on every node, which no smaller step
+  recovers from. We did not show which device produced the first NaN.
+- **Fix.** The clock generator's delay line is now rppd into cap_cmim stages squared by inverters. Each side of
+  the level shifter carries 13 fF of cap_cmim. With the caps and an earlier draft of the new delay line, one
+  transient still stopped at reltol 1e-3, at 19.5 us during a comparator decision. A hand rerun of that deck
+  that saved every node from 19.35 to 19.52 us did not stop, and showed no node more than 0.24 V beyond a rail.
+  The conversion deck therefore uses reltol 1e-4, as the block benches do. With the committed circuit it
+  converted at all five corners. Rerun: ``signoff sim signoff/adc.toml convert --corner tt`` (three transients of
+  about 9.5 min of one core each at tt).
 
 Conversion run stopped on the reference pin
 -------------------------------------------

@@ -18,6 +18,7 @@ vphi2_b phi2_b 0 {vdd}
 * Ch = 1 pF from each output back to the opposite input, 0.25 pF at each input, the MDAC's 1 pF as load. Noiseless
 * resistors in the ratio of the capacitors set the DC level, which the switches set in the converter, and keep the
 * noise gain flat down to DC. Without them the loop opens below 100 Hz and its open-loop noise swamps the estimate.
+* Noiseless resistors from the outputs also give each OTA's switched-capacitor sense node its DC level.
 xsha_ota vdd 0 iref_sha sha_in_p sha_in_n sha_out_p sha_out_n vcm phi1 phi1_b phi2 phi2_b ota_sha
 vsha_drive sha_out_p sha_top_p dc 0 ac 1
 xsha_ch_p sha_in_n sha_top_p cap_cmim w=25.8u l=25.8u
@@ -30,6 +31,8 @@ rsha_fb_p sha_in_n sha_out_p 10meg noisy=0
 rsha_fb_n sha_in_p sha_out_n 10meg noisy=0
 rsha_dc_p sha_in_p vcm 40meg noisy=0
 rsha_dc_n sha_in_n vcm 40meg noisy=0
+rsha_sense_p sha_out_p xsha_ota.cmsense 1meg noisy=0
+rsha_sense_n sha_out_n xsha_ota.cmsense 1meg noisy=0
 
 * MDAC OTA IN AMPLIFY
 * Cf = Cs = 0.5 pF a side, Cs to vcm, 0.25 pF at each input, the SHA's 1 pF as load, and noiseless resistors in
@@ -48,6 +51,8 @@ rmdac_fb_p mdac_in_n mdac_out_p 10meg noisy=0
 rmdac_fb_n mdac_in_p mdac_out_n 10meg noisy=0
 rmdac_dc_p mdac_in_p vcm 6.67meg noisy=0
 rmdac_dc_n mdac_in_n vcm 6.67meg noisy=0
+rmdac_sense_p mdac_out_p xmdac_ota.cmsense 1meg noisy=0
+rmdac_sense_n mdac_out_n xmdac_ota.cmsense 1meg noisy=0
 
 * ngspice's own onoise_total disagrees with its spectrum by three decades here, so the spectra are written out
 * and integrated by the post script.

@@ -1,4 +1,4 @@
-OTA loop gains, SHA in hold and MDAC in amplify
+OTA loop gains, SHA in hold and in unity gain, MDAC in amplify
 .include ../ip/sha.spice
 .include ../ip/mdac.spice
 
@@ -8,6 +8,9 @@ vcm vcm_source 0 1.65
 rvcm vcm_source vcm 10
 isha iref_sha 0 10u
 imdac iref_mdac 0 10u
+
+* The switched-capacitor sense node has no DC path in an AC analysis. 1 MOhm from each output stands in for the
+* refresh capacitors, which act as 1.1 MOhm at 3 MHz.
 
 * SHA OTA IN HOLD (phi1 high)
 xsha vdd 0 iref_sha sha_inp sha_inn sha_outp sha_outn vcm vdd 0 0 vdd ota_sha
@@ -19,6 +22,8 @@ isha_n 0 sha_outn dc 0 ac 0 180
 * common-mode probe across the OTA's loop-break resistor
 vsha_cm xsha.cmsense xsha.cmgate dc 0 ac 0
 isha_cm 0 xsha.cmsense dc 0 ac 0
+rsha_sense_p sha_outp xsha.cmsense 1meg
+rsha_sense_n sha_outn xsha.cmsense 1meg
 * hold capacitors from each output to the opposite input through a TG
 xsha_fpn sha_op vdd sha_fp 0 sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xsha_fpp sha_op 0 sha_fp vdd sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -41,6 +46,41 @@ xsha_cwn sha_on 0 cparasitic c=50f
 rsha_dc_p sha_op sha_inn 10meg
 rsha_dc_n sha_on sha_inp 10meg
 
+* SHA OTA IN UNITY GAIN (phi2 high)
+* The phi2e switches tie each output to the opposite input. Ch runs from that input to its top plate, which
+* the input switch holds at the pin behind 1 kOhm.
+xunity vdd 0 iref_unity unity_inp unity_inn unity_outp unity_outn vcm 0 vdd vdd 0 ota_sha
+iunity iref_unity 0 10u
+vunity_p unity_outp unity_op dc 0 ac 0
+vunity_n unity_outn unity_on dc 0 ac 0 180
+iunity_p 0 unity_outp dc 0 ac 0
+iunity_n 0 unity_outn dc 0 ac 0 180
+vunity_cm xunity.cmsense xunity.cmgate dc 0 ac 0
+iunity_cm 0 xunity.cmsense dc 0 ac 0
+runity_sense_p unity_outp xunity.cmsense 1meg
+runity_sense_n unity_outn xunity.cmsense 1meg
+* phi2e switches
+xunity_fpn unity_op vdd unity_inn 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunity_fpp unity_op 0 unity_inn vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xunity_fnn unity_on vdd unity_inp 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunity_fnp unity_on 0 unity_inp vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Ch, input switches and the 1 kOhm source
+xunity_chp unity_inn unity_topp cap_cmim w=25.82u l=25.82u
+xunity_chn unity_inp unity_topn cap_cmim w=25.82u l=25.82u
+xunity_spn unity_topp vdd unity_pinp 0 sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xunity_spp unity_topp 0 unity_pinp vdd sg13_hv_pmos w=16u l=0.45u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xunity_snn unity_topn vdd unity_pinn 0 sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xunity_snp unity_topn 0 unity_pinn vdd sg13_hv_pmos w=16u l=0.45u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+runity_pinp unity_pinp vcm_source 1k
+runity_pinn unity_pinn vcm_source 1k
+* wire of the SHA, and the comparator inputs and off switches on its outputs
+xunity_ctp unity_topp 0 cparasitic c=40f
+xunity_ctn unity_topn 0 cparasitic c=40f
+xunity_cbp unity_inn 0 cparasitic c=20f
+xunity_cbn unity_inp 0 cparasitic c=20f
+xunity_cwp unity_op 0 cparasitic c=110f
+xunity_cwn unity_on 0 cparasitic c=110f
+
 * MDAC OTA IN AMPLIFY (phi2 high)
 xmdac vdd 0 iref_mdac mdac_inp mdac_inn mdac_outp mdac_outn vcm 0 vdd vdd 0 ota_mdac
 vmdac_p mdac_outp mdac_op dc 0 ac 0
@@ -49,6 +89,8 @@ imdac_p 0 mdac_outp dc 0 ac 0
 imdac_n 0 mdac_outn dc 0 ac 0 180
 vmdac_cm xmdac.cmsense xmdac.cmgate dc 0 ac 0
 imdac_cm 0 xmdac.cmsense dc 0 ac 0
+rmdac_sense_p mdac_outp xmdac.cmsense 1meg
+rmdac_sense_n mdac_outn xmdac.cmsense 1meg
 * Cf from each output to the opposite input through a TG
 xmdac_fpn mdac_op vdd mdac_fp 0 sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmdac_fpp mdac_op 0 mdac_fp vdd sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -83,25 +125,38 @@ rmdac_dc_n mdac_on mdac_inp 10meg
 xbreak_sha break_sha_a break_sha_b 0 rppd w=0.5u l=1u b=0
 vbreak_sha_a break_sha_a 0 dc 1.65 ac 1
 vbreak_sha_b break_sha_b 0 dc 1.65
+xbreak_unity break_unity_a break_unity_b 0 rppd w=0.5u l=1u b=0
+vbreak_unity_a break_unity_a 0 dc 1.65 ac 1
+vbreak_unity_b break_unity_b 0 dc 1.65
 xbreak_mdac break_mdac_a break_mdac_b 0 rppd w=0.5u l=1u b=0
 vbreak_mdac_a break_mdac_a 0 dc 1.65 ac 1
 vbreak_mdac_b break_mdac_b 0 dc 1.65
 
 .control
-save sha_outp sha_outn mdac_outp mdac_outn xsha.cmsense xmdac.cmsense
-+ vsha_p#branch vsha_n#branch vmdac_p#branch vmdac_n#branch vsha_cm#branch vmdac_cm#branch
-+ vbreak_sha_b#branch vbreak_mdac_b#branch
+save sha_outp sha_outn unity_outp unity_outn mdac_outp mdac_outn xsha.cmsense xunity.cmsense xmdac.cmsense
++ vsha_p#branch vsha_n#branch vunity_p#branch vunity_n#branch vmdac_p#branch vmdac_n#branch
++ vsha_cm#branch vunity_cm#branch vmdac_cm#branch vbreak_sha_b#branch vbreak_unity_b#branch vbreak_mdac_b#branch
 op
 let level_sha = v(xsha.cmsense)
+let level_unity = v(xunity.cmsense)
 let level_mdac = v(xmdac.cmsense)
 alter vbreak_sha_a dc = $&level_sha
 alter vbreak_sha_b dc = $&level_sha
+alter vbreak_unity_a dc = $&level_unity
+alter vbreak_unity_b dc = $&level_unity
 alter vbreak_mdac_a dc = $&level_mdac
 alter vbreak_mdac_b dc = $&level_mdac
+let sha_output_cm_v = (v(sha_outp) + v(sha_outn)) / 2
+let unity_output_cm_v = (v(unity_outp) + v(unity_outn)) / 2
+let mdac_output_cm_v = (v(mdac_outp) + v(mdac_outn)) / 2
+print sha_output_cm_v unity_output_cm_v mdac_output_cm_v
 * voltage injection
 alter vsha_p acmag=1
 alter vsha_n acmag=1
 alter vsha_cm acmag=1
+alter vunity_p acmag=1
+alter vunity_n acmag=1
+alter vunity_cm acmag=1
 alter vmdac_p acmag=1
 alter vmdac_n acmag=1
 alter vmdac_cm acmag=1
@@ -110,12 +165,18 @@ ac dec 20 1m 10g
 alter vsha_p acmag=0
 alter vsha_n acmag=0
 alter vsha_cm acmag=0
+alter vunity_p acmag=0
+alter vunity_n acmag=0
+alter vunity_cm acmag=0
 alter vmdac_p acmag=0
 alter vmdac_n acmag=0
 alter vmdac_cm acmag=0
 alter isha_p acmag=1
 alter isha_n acmag=1
 alter isha_cm acmag=1
+alter iunity_p acmag=1
+alter iunity_n acmag=1
+alter iunity_cm acmag=1
 alter imdac_p acmag=1
 alter imdac_n acmag=1
 alter imdac_cm acmag=1
@@ -131,6 +192,16 @@ let i1 = ac1.vsha_cm#branch + ac1.vbreak_sha_b#branch
 let v2 = xsha.cmsense
 let i2 = vsha_cm#branch
 let t_sha_cm = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+let v1 = (ac1.unity_outp - ac1.unity_outn) / 2
+let i1 = (ac1.vunity_p#branch - ac1.vunity_n#branch) / 2
+let v2 = (unity_outp - unity_outn) / 2
+let i2 = (vunity_p#branch - vunity_n#branch) / 2
+let t_unity = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+let v1 = ac1.xunity.cmsense
+let i1 = ac1.vunity_cm#branch + ac1.vbreak_unity_b#branch
+let v2 = xunity.cmsense
+let i2 = vunity_cm#branch
+let t_unity_cm = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let v1 = (ac1.mdac_outp - ac1.mdac_outn) / 2
 let i1 = (ac1.vmdac_p#branch - ac1.vmdac_n#branch) / 2
 let v2 = (mdac_outp - mdac_outn) / 2
@@ -143,29 +214,43 @@ let i2 = vmdac_cm#branch
 let t_mdac_cm = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let db_sha = db(t_sha)
 let db_sha_cm = db(t_sha_cm)
+let db_unity = db(t_unity)
+let db_unity_cm = db(t_unity_cm)
 let db_mdac = db(t_mdac)
 let db_mdac_cm = db(t_mdac_cm)
 let ph_sha = 180 + cph(t_sha) * 180 / pi
 let ph_sha_cm = 180 + cph(t_sha_cm) * 180 / pi
+let ph_unity = 180 + cph(t_unity) * 180 / pi
+let ph_unity_cm = 180 + cph(t_unity_cm) * 180 / pi
 let ph_mdac = 180 + cph(t_mdac) * 180 / pi
 let ph_mdac_cm = 180 + cph(t_mdac_cm) * 180 / pi
 * MARGINS AT THE FIRST UNITY CROSSING
 meas ac sha_ugf when db_sha=0 fall=1
 meas ac sha_pm find ph_sha when db_sha=0 fall=1
 meas ac sha_cm_pm find ph_sha_cm when db_sha_cm=0 fall=1
+meas ac unity_ugf when db_unity=0 fall=1
+meas ac unity_pm find ph_unity when db_unity=0 fall=1
+meas ac unity_cm_pm find ph_unity_cm when db_unity_cm=0 fall=1
 meas ac mdac_ugf when db_mdac=0 fall=1
 meas ac mdac_pm find ph_mdac when db_mdac=0 fall=1
 meas ac mdac_cm_pm find ph_mdac_cm when db_mdac_cm=0 fall=1
-let sha_pm_deg = sha_pm
-let sha_cm_pm_deg = sha_cm_pm
+* The SHA figures are the lower of hold and unity gain.
+let sha_pm_deg = min(sha_pm, unity_pm)
+let sha_cm_pm_deg = min(sha_cm_pm, unity_cm_pm)
+let sha_hold_pm_deg = sha_pm
+let sha_unity_pm_deg = unity_pm
+let sha_hold_cm_pm_deg = sha_cm_pm
+let sha_unity_cm_pm_deg = unity_cm_pm
 let mdac_pm_deg = mdac_pm
 let mdac_cm_pm_deg = mdac_cm_pm
 let sha_gain_db = db_sha[0]
 let mdac_gain_db = db_mdac[0]
 let sha_ugf_mhz = sha_ugf / 1e6
+let sha_unity_ugf_mhz = unity_ugf / 1e6
 let mdac_ugf_mhz = mdac_ugf / 1e6
-wrdata loop_gains.txt db_sha ph_sha db_sha_cm ph_sha_cm db_mdac ph_mdac db_mdac_cm ph_mdac_cm
+wrdata loop_gains.txt db_sha ph_sha db_sha_cm ph_sha_cm db_unity ph_unity db_unity_cm ph_unity_cm db_mdac ph_mdac db_mdac_cm ph_mdac_cm
 print sha_pm_deg sha_cm_pm_deg mdac_pm_deg mdac_cm_pm_deg
-print sha_gain_db mdac_gain_db sha_ugf_mhz mdac_ugf_mhz
+print sha_hold_pm_deg sha_unity_pm_deg sha_hold_cm_pm_deg sha_unity_cm_pm_deg
+print sha_gain_db mdac_gain_db sha_ugf_mhz sha_unity_ugf_mhz mdac_ugf_mhz
 .endc
 .end

@@ -251,11 +251,12 @@ def mos(top, row, pcell, cell, tie, nets):
         centre = (d[0] + d[2]) / 2
         place.rect(M1, centre - 0.105, middle - 0.145, centre + 0.105, middle + 0.145)
         place.rect(VIAS[0], centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
-    place.rect(M2, min(drains[0][0], d_column - 0.2), middle - 0.15, max(drains[-1][2], d_column + 0.2), middle + 0.15)
+    d_left, d_right = (drains[0][0] + drains[0][2]) / 2 - 0.2, (drains[-1][0] + drains[-1][2]) / 2 + 0.2
+    place.rect(M2, min(d_left, d_column - 0.2), middle - 0.15, max(d_right, d_column + 0.2), middle + 0.15)
     place.stack(drain, d_column, middle, 1, low_pad=False)
 
     right = place.x + max(width, d_column + 0.2)
-    row.wells.append((place.x - 2.0, place.at(0, height + 0.7)[1], right + 0.5, place.at(0, -1.3)[1]))
+    row.wells.append((place.x - 3.0, place.at(0, height + 0.7)[1], right + 0.5, place.at(0, -1.3)[1]))
     row.cursor = right + MOS_GAP
 
 
@@ -265,7 +266,7 @@ def end_tie(top, row, pcell, tie):
     place = Place(top, row, tie_column + 1.5, height + 0.57)
     place.device(tie, -2.0)
     place.stack("vdd" if pcell == "pmosHV" else "vss", -1.5, height - 0.4, 0)
-    row.wells.append((place.x - 2.0, place.at(0, height + 0.7)[1], place.x - 0.5, place.at(0, -1.3)[1]))
+    row.wells.append((place.x - 3.0, place.at(0, height + 0.7)[1], place.x, place.at(0, -1.3)[1]))
     row.cursor = place.x + MOS_GAP
 
 

@@ -57,11 +57,6 @@ xcsensep outp cmsense cap_cmim w=8.16u l=8.16u ; carries the sense above 4 MHz
 xcsensen outn cmsense cap_cmim w=8.16u l=8.16u
 xrsensep outp cmsense vss rppd w=0.5u l=500u b=0 ; 260 kOhm, linear average of the outputs down to DC
 xrsensen outn cmsense vss rppd w=0.5u l=500u b=0
-* WIRE
-xcwoutp outp vss cparasitic c=30f
-xcwoutn outn vss cparasitic c=30f
-xcwiref iref vss cparasitic c=30f
-xcwvbn vbn vss cparasitic c=30f
 .ends ota_sha
 
 .subckt sha vdd vss iref inp inn resp resn outp outn vcm phi1 phi1_b phi2 phi2_b phi2e phi2e_b phic phic_b park park_b phi2s phi2s_b phi2f phi2f_b
@@ -116,12 +111,4 @@ xm_pk_n_p vcm park_b outn vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p p
 
 * OTA
 xota vdd vss iref bottom_n bottom_p outp outn vcm phi1 phi1_b phi2 phi2_b ota_sha
-
-* WIRE LOADS
-xcw_top_p top_p vss cparasitic c=40f
-xcw_top_n top_n vss cparasitic c=40f
-xcw_bottom_p bottom_p vss cparasitic c=20f
-xcw_bottom_n bottom_n vss cparasitic c=20f
-xcw_out_p outp vss cparasitic c=60f
-xcw_out_n outn vss cparasitic c=60f
 .ends sha

@@ -48,6 +48,12 @@ crossings:
 	signoff sim $(RECORDS) convert --corner ss_cold --at vddd=1.32 --out build/crossings/ss_cold_vddd_high
 	signoff sim $(RECORDS) convert --corner ss_cold --at vdd=3.6 --out build/crossings/ss_cold_vdd_high
 
+# SHA LAYOUT
+# The folder layout/ would make the target look up to date.
+.PHONY: layout
+layout:
+	$(PYTHON) layout/sha.py build/gds/sha.gds
+
 # GM/ID TABLE
 gmid:
 	$(PYTHON) -m cyclic.gmid

@@ -92,12 +92,12 @@ OTA = [
     ("xrcm", "rppd", "0.5u 1u 0", "cmsense cmgate", "lower"),
     ("xrsensep", "rppd", "0.5u 48.94u 9", "outp cmsense", "lower"),  # 500 um in ten bars with their bends
     ("xrsensen", "rppd", "0.5u 48.94u 9", "outn cmsense", "lower"),
-    ("xcdbp", "cmim", "14.1u 14.1u", "iref vdd", "lower"),
-    ("xcdbn", "cmim", "23.1u 23.1u", "vbn vss", "lower"),
-    ("xccp", "cmim", "21.6u 21.6u", "outp zp", "lower"),
-    ("xccn", "cmim", "21.6u 21.6u", "outn zn", "lower"),
-    ("xcsensep", "cmim", "8.16u 8.16u", "outp cmsense", "lower"),
-    ("xcsensen", "cmim", "8.16u 8.16u", "outn cmsense", "lower"),
+    ("xcdbp", "cmim", "14.1u 14.1u", "iref vdd", "upper"),
+    ("xcdbn", "cmim", "23.1u 23.1u", "vbn vss", "upper"),
+    ("xccp", "cmim", "21.6u 21.6u", "outp zp", "upper"),
+    ("xccn", "cmim", "21.6u 21.6u", "outn zn", "upper"),
+    ("xcsensep", "cmim", "8.16u 8.16u", "outp cmsense", "upper"),
+    ("xcsensen", "cmim", "8.16u 8.16u", "outn cmsense", "upper"),
 ]
 
 # HOLD ARRAY
@@ -109,6 +109,16 @@ HOLD_NETS = {"P": ("bottom_p", "top_p"), "N": ("bottom_n", "top_n")}
 
 PORTS = ("vdd vss iref inp inn resp resn outp outn vcm phi1 phi1_b phi2 phi2_b phi2e phi2e_b phic phic_b "
          "park park_b phi2s phi2s_b phi2f phi2f_b").split()
+
+# BUS
+# Tracks from the lower row up. Every differential pair lies between two grounded tracks, so that both
+# of its nets see the same neighbours. The first vss track takes the stubs.
+BUS = """
+vss inp inn vss resp resn vss top_p top_n vss bottom_p bottom_n vss outp outn vss
+fp fn vss o1p o1n vss zp zn vss sp sn vss
+vdd iref vcm pref vbpc pbn vbn vbnc nbn vbs tail tailc cmgate ctail ctailc cmsense
+phi1 phi1_b phi2e phi2e_b phic phic_b park park_b phi2s phi2s_b phi2f phi2f_b phi2 phi2_b
+""".split()
 
 # PITCHES
 # Stubs of the lower row use even columns and those of the upper row odd ones, so the two never meet.
@@ -275,7 +285,7 @@ def resistor(top, row, cell, nets):
     pads = boxes(cell, M1)
     body = boxes(cell, (128, 0))
     right = max(b[2] for b in body)
-    near = max(p[3] for p in pads) + 0.2
+    near = cell.bounding_box()[1][1] + 0.2
     left_column = row.column(row.cursor + 0.2)
     place = Place(top, row, left_column + 1.0, near)
     place.device(cell)
@@ -346,17 +356,11 @@ def hold_array(top, row, cell):
 
 
 # WIRES
-def bus_nets(table):
-    nets = []
-    for *_, device_nets, _ in table:
-        nets += device_nets.split()
-    nets += [net for pair in HOLD_NETS.values() for net in pair] + PORTS
-    return list(dict.fromkeys(nets))
-
-
-def wires(top, nets):
-    track = {net: 0.5 + TRACK * k for k, net in enumerate(nets)}
-    spans = {net: [] for net in nets}
+def wires(top):
+    track = {}
+    for k, net in enumerate(BUS):
+        track.setdefault(net, 0.5 + TRACK * k)
+    spans = {net: [] for net in BUS}
     for net, x, y, row in top.terminals:
         y_track = track[net]
         top.rect(M3, x - 0.15, min(y, y_track - 0.15), x + 0.15, max(y, y_track + 0.15))
@@ -368,6 +372,15 @@ def wires(top, nets):
         top.rect(M4, x0 - 0.2, track[net] - 0.15, x1 + 0.2, track[net] + 0.15)
         if net in PORTS:
             top.cell.add(gdstk.Label(net, (x0, track[net]), layer=M4_TEXT[0], texttype=M4_TEXT[1]))
+
+    # shields
+    left = min(x for _, x, _, _ in top.terminals) - 2 * COLUMN
+    right = max(x for _, x, _, _ in top.terminals) + 0.2
+    shields = [0.5 + TRACK * k for k, net in enumerate(BUS) if net == "vss"]
+    top.rect(M3, left - 0.15, shields[0] - 0.15, left + 0.15, shields[-1] + 0.15)
+    for y in shields:
+        top.rect(M4, left - 0.2, y - 0.15, right, y + 0.15)
+        top.rect(VIAS[2], left - 0.095, y - 0.095, left + 0.095, y + 0.095)
 
 
 def main(output):
@@ -392,9 +405,8 @@ def main(output):
         library.add(cell)
 
     # rows
-    nets = bus_nets(table)
     lower = Row(+1, -0.8, 0.0)
-    upper = Row(-1, 0.5 + TRACK * len(nets) + 0.8, COLUMN)
+    upper = Row(-1, 0.5 + TRACK * len(BUS) + 0.8, COLUMN)
     hold_array(top, upper, cells[request("cmim", f"{HOLD_UNIT} {HOLD_UNIT}")[0]])
     for row_name, row in (("lower", lower), ("upper", upper)):
         previous = None
@@ -414,7 +426,7 @@ def main(output):
             previous = pcell
         if previous in ("nmosHV", "pmosHV"):
             end_tie(top, row, previous, cells[ties[last_key]])
-    wires(top, nets)
+    wires(top)
 
     # wells and thick oxide
     for row in (lower, upper):

@@ -111,13 +111,14 @@ PORTS = ("vdd vss iref inp inn resp resn outp outn vcm phi1 phi1_b phi2 phi2_b p
          "park park_b phi2s phi2s_b phi2f phi2f_b").split()
 
 # BUS
-# Tracks from the lower row up. Every differential pair lies between two grounded tracks, so that both
-# of its nets see the same neighbours. The first vss track takes the stubs.
+# Tracks from the lower row up. Each row's clocks lie next to it, so that no clock stub runs beside a
+# stub of the hold capacitors. Every differential pair lies between two grounded tracks, so that both of
+# its nets see the same neighbours. The first vss track takes the stubs.
 BUS = """
-vss inp inn vss resp resn vss top_p top_n vss bottom_p bottom_n vss outp outn vss
-fp fn vss o1p o1n vss zp zn vss sp sn vss
+phi2 phi2s phi2f phi1 phi2e phic park vss
+inp inn vss resp resn vss top_p top_n vss bottom_p bottom_n vss outp outn vss fp fn vss o1p o1n vss zp zn vss sp sn vss
 vdd iref vcm pref vbpc pbn vbn vbnc nbn vbs tail tailc cmgate ctail ctailc cmsense
-phi1 phi1_b phi2e phi2e_b phic phic_b park park_b phi2s phi2s_b phi2f phi2f_b phi2 phi2_b
+park_b phic_b phi2e_b phi1_b phi2f_b phi2s_b phi2_b
 """.split()
 
 # PITCHES

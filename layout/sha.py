@@ -194,18 +194,13 @@ def pcells(requests, folder):
     return {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
 
 
+PARAMETERS = {"nmosHV": "w l ng", "pmosHV": "w l ng", "rppd": "w l b", "cmim": "w l", "ptap1": "w l", "ntap1": "w l"}
+
+
 def request(pcell, sizes):
     values = sizes.split()
-    if pcell in ("nmosHV", "pmosHV"):
-        parameters = {"w": values[0], "l": values[1], "ng": values[2]}
-    elif pcell == "rppd":
-        parameters = {"w": values[0], "l": values[1], "b": values[2]}
-    elif pcell == "cmim":
-        parameters = {"w": values[0], "l": values[1]}
-    else:
-        parameters = {"w": values[0], "l": values[1]}
-    name = "_".join([pcell] + [v.replace(".", "p") for v in values])
-    return name, [pcell, parameters]
+    name = "_".join([pcell] + [value.replace(".", "p") for value in values])
+    return name, [pcell, dict(zip(PARAMETERS[pcell].split(), values))]
 
 
 def boxes(cell, layer):
@@ -226,10 +221,14 @@ def mos(top, row, pcell, cell, tie, nets):
     gates = [b for b in boxes(cell, POLY) if b[3] > height]
     sources, drains = strips[0::2], strips[1::2]
 
+    # Every device has a tie on its left and the row ends in one, which keeps all diffusion within 20 um of a
+    # tie (LU.b) for fingers of up to 36 um.
     tie_column = row.column(row.cursor + 0.5)
     place = Place(top, row, tie_column + 1.5, height + 0.57)
     place.device(tie, -2.0)
     place.stack("vdd" if pcell == "pmosHV" else "vss", -1.5, height - 0.4, 0)
+
+    # stub columns
     first = row.column(place.x + 0.1) - place.x
     columns = [first + k * 2 * COLUMN for k in range(3)]
     last = row.column(place.x + width - 2 * COLUMN - 0.1) - place.x
@@ -238,6 +237,8 @@ def mos(top, row, pcell, cell, tie, nets):
         columns[2] = last
     s_column, g_column, d_column = columns
     place.device(cell)
+
+    # The PCell leaves the gates apart and the strips unjoined: sources and drains alternate from the left.
 
     # gate strap
     g_left, g_right = min(g[0] for g in gates), max(g[2] for g in gates)
@@ -394,10 +395,9 @@ def main(output):
     for name, (pcell, parameters) in list(requests.items()):
         if pcell in ("nmosHV", "pmosHV"):
             height = um(parameters["w"]) / int(parameters["ng"])
-            tie = "ptap1" if pcell == "nmosHV" else "ntap1"
-            key = f"{tie}_{height:g}".replace(".", "p")
-            requests[key] = [tie, {"w": "1u", "l": f"{height:g}u"}]
-            ties[name] = key
+            tie, tie_request = request("ptap1" if pcell == "nmosHV" else "ntap1", f"1u {height:g}u")
+            requests[tie] = tie_request
+            ties[name] = tie
     cells = pcells(requests, folder)
 
     library = gdstk.Library("sha")

@@ -24,8 +24,8 @@ xm0 tailc vbn vss vss sg13_hv_nmos w=84u l=5.6u ng=6 as=20.16p ad=15.96p ps=114.
 xm1a fp vbnc tail vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; takes over the tail below 1 V of input common mode, else unity gain latches low
 xm2a fn vbnc tail vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * FOLDING
-xm3 fp iref vdd vdd sg13_hv_pmos w=77u l=4.2u ng=4 as=20.41p ad=14.63p ps=117.6u pd=78.52u ; 27.5 uA, long for offset
-xm4 fn iref vdd vdd sg13_hv_pmos w=77u l=4.2u ng=4 as=20.41p ad=14.63p ps=117.6u pd=78.52u
+xm3 fp iref vdd vdd sg13_hv_pmos w=84u l=4.2u ng=4 as=22.26p ad=15.96p ps=128.1u pd=85.52u ; 30 uA, long for offset, 5 uA of it for the common-mode pair
+xm4 fn iref vdd vdd sg13_hv_pmos w=84u l=4.2u ng=4 as=22.26p ad=15.96p ps=128.1u pd=85.52u
 xm5 o1p vbpc fp vdd sg13_hv_pmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; weak inversion keeps the folding pole high
 xm6 o1n vbpc fn vdd sg13_hv_pmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xm7 o1p vbnc sp vss sg13_hv_nmos w=14u l=0.9u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
@@ -38,25 +38,46 @@ xm12 outn o1n vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12
 xm13 outp iref vdd vdd sg13_hv_pmos w=90u l=3u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; 45 uA, shorter than the pmos unit since its ratio error only moves o1
 xm14 outn iref vdd vdd sg13_hv_pmos w=90u l=3u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
 * COMPENSATION
-xrzp o1p zp vss rppd w=1u l=34u b=0 ; 8.8 kOhm, zero below the second pole lifts the crossing
-xrzn o1n zn vss rppd w=1u l=34u b=0
-xccp outp zp cap_cmim w=21.6u l=21.6u ; loop crosses 63 MHz in hold at tt, 39 MHz at ss_hot, 50 deg in unity gain
-xccn outn zn cap_cmim w=21.6u l=21.6u
+xrzp o1p zp vss rppd w=1u l=15.3u b=0 ; 4 kOhm, near 1/gm2 so the loop rolls off above the zero
+xrzn o1n zn vss rppd w=1u l=15.3u b=0
+xccp outp zp cap_cmim w=29.4u l=29.4u ; 1.3 pF, loops cross 22 MHz in hold and 28 MHz in unity gain at tt, within the noise budget
+xccn outn zn cap_cmim w=29.4u l=29.4u
 * COMMON-MODE FEEDBACK
-* The clock pins are unused. A switched-capacitor sense node has no DC path, so its operating
-* point would rest on rshunt. The resistors below set its DC level instead, and with vcm as the
-* reference of the pair a refresh capacitor would hold no charge.
-xmcs1 vdd cmgate ctail vss sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; sense half, drains to vdd
-xmcs2 vdd cmgate ctail vss sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmcr1 fp vcm ctail vss sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; reference half, pulls on the folding nodes
-xmcr2 fn vcm ctail vss sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmctc ctail vbnc ctailc vss sg13_hv_nmos w=14u l=0.9u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-xmct ctailc vbn vss vss sg13_hv_nmos w=28u l=5.6u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 10 uA
+* The refresh capacitors are charged between vcm and the bias level in phi2 and join the sense capacitors in
+* phi1. The bias level of cmsense is vcm, the reference gate of the pair, so they are charged to zero volts.
+xmcs1 vdd cmgate ctail vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sense half, short to keep its gate small beside the sense capacitors
+xmcs2 vdd cmgate ctail vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcr1 fp vcm ctail vss sg13_hv_nmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; reference half, long since its mismatch reaches the folding nodes
+xmcr2 fn vcm ctail vss sg13_hv_nmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmctc ctail vbnc ctailc vss sg13_hv_nmos w=28u l=0.9u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+xmct ctailc vbn vss vss sg13_hv_nmos w=56u l=5.6u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u ; 20 uA, sets the common-mode crossing near 4 MHz
 xrcm cmsense cmgate vss rppd w=0.5u l=1u b=0 ; loop-break point of the stability bench
-xcsensep outp cmsense cap_cmim w=8.16u l=8.16u ; carries the sense above 4 MHz
-xcsensen outn cmsense cap_cmim w=8.16u l=8.16u
-xrsensep outp cmsense vss rppd w=0.5u l=500u b=0 ; 260 kOhm, linear average of the outputs down to DC
-xrsensen outn cmsense vss rppd w=0.5u l=500u b=0
+xcsensep cmsense outp cap_cmim w=8.16u l=8.16u ; 100 fF, bottom plate on the output
+xcsensen cmsense outn cap_cmim w=8.16u l=8.16u
+xcrefreshp refreshp_out refreshp_sense cap_cmim w=14.1u l=14.1u ; 300 fF, three times the sense capacitor
+xcrefreshn refreshn_out refreshn_sense cap_cmim w=14.1u l=14.1u
+* REFRESH IN PHI1
+xmrpo_n outp phi1 refreshp_out vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 ns with 300 fF, little charge
+xmrpo_p outp phi1_b refreshp_out vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrps_n cmsense phi1 refreshp_sense vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrps_p cmsense phi1_b refreshp_sense vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrno_n outn phi1 refreshn_out vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrno_p outn phi1_b refreshn_out vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrns_n cmsense phi1 refreshn_sense vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrns_p cmsense phi1_b refreshn_sense vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* CHARGE TO VCM AND THE BIAS LEVEL IN PHI2
+xmcpo_n vcm phi2 refreshp_out vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcpo_p vcm phi2_b refreshp_out vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcps_n vcm phi2 refreshp_sense vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcps_p vcm phi2_b refreshp_sense vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcno_n vcm phi2 refreshn_out vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcno_p vcm phi2_b refreshn_out vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcns_n vcm phi2 refreshn_sense vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcns_p vcm phi2_b refreshn_sense vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* START-UP CLAMP
+* cmsense has no DC path. Before the clocks run, this diode holds it within a threshold below vcm and its drain
+* junction within a diode drop above, so the pair cannot be left fully steered. It is off in operation.
+xmclamp cmsense cmsense vcm vcm sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ota_sha
 
 .subckt sha vdd vss iref inp inn resp resn outp outn vcm phi1 phi1_b phi2 phi2_b phi2e phi2e_b phic phic_b park park_b phi2s phi2s_b phi2f phi2f_b

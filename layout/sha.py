@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import os
@@ -20,84 +21,101 @@ TOP_METAL = (126, 0)
 M4_TEXT = (50, 25)
 
 # DEVICES
-# Nets are in the schematic's order (MOS: drain gate source, rppd: ends, cap_cmim: top plate first).
+# Nets are in the schematic's order (MOS: drain gate source bulk, rppd: ends, cap_cmim: top plate first).
 # Each row is filled from the left in table order: "lower" lies under the bus, "upper" over it.
 SWITCHES = [
-    ("xm_in_p_n", "nmosHV", "8u 0.45u 1", "inp phi2s top_p", "lower"),
-    ("xm_in_n_n", "nmosHV", "8u 0.45u 1", "inn phi2s top_n", "lower"),
-    ("xm_fb_p_n", "nmosHV", "8u 0.45u 1", "resp phi2f top_p", "lower"),
-    ("xm_fb_n_n", "nmosHV", "8u 0.45u 1", "resn phi2f top_n", "lower"),
-    ("xm_fa_p_n", "nmosHV", "8u 0.45u 1", "outp phi1 top_p", "lower"),
-    ("xm_fa_n_n", "nmosHV", "8u 0.45u 1", "outn phi1 top_n", "lower"),
-    ("xm_az_p_n", "nmosHV", "2u 0.45u 1", "outp phi2e bottom_p", "lower"),
-    ("xm_az_n_n", "nmosHV", "2u 0.45u 1", "outn phi2e bottom_n", "lower"),
-    ("xm_pc_p_n", "nmosHV", "4u 0.45u 1", "vcm phic bottom_p", "lower"),
-    ("xm_pc_n_n", "nmosHV", "4u 0.45u 1", "vcm phic bottom_n", "lower"),
-    ("xm_pk_p_n", "nmosHV", "2u 0.45u 1", "vcm park outp", "lower"),
-    ("xm_pk_n_n", "nmosHV", "2u 0.45u 1", "vcm park outn", "lower"),
-    ("xm_in_p_p", "pmosHV", "16u 0.45u 1", "inp phi2s_b top_p", "upper"),
-    ("xm_in_n_p", "pmosHV", "16u 0.45u 1", "inn phi2s_b top_n", "upper"),
-    ("xm_fb_p_p", "pmosHV", "16u 0.45u 1", "resp phi2f_b top_p", "upper"),
-    ("xm_fb_n_p", "pmosHV", "16u 0.45u 1", "resn phi2f_b top_n", "upper"),
-    ("xm_fa_p_p", "pmosHV", "16u 0.45u 1", "outp phi1_b top_p", "upper"),
-    ("xm_fa_n_p", "pmosHV", "16u 0.45u 1", "outn phi1_b top_n", "upper"),
-    ("xm_az_p_p", "pmosHV", "4u 0.45u 1", "outp phi2e_b bottom_p", "upper"),
-    ("xm_az_n_p", "pmosHV", "4u 0.45u 1", "outn phi2e_b bottom_n", "upper"),
-    ("xm_pc_p_p", "pmosHV", "8u 0.45u 1", "vcm phic_b bottom_p", "upper"),
-    ("xm_pc_n_p", "pmosHV", "8u 0.45u 1", "vcm phic_b bottom_n", "upper"),
-    ("xm_pk_p_p", "pmosHV", "4u 0.45u 1", "vcm park_b outp", "upper"),
-    ("xm_pk_n_p", "pmosHV", "4u 0.45u 1", "vcm park_b outn", "upper"),
+    ("xm_in_p_n", "nmosHV", "8u 0.45u 1", "inp phi2s top_p vss", "lower"),
+    ("xm_in_n_n", "nmosHV", "8u 0.45u 1", "inn phi2s top_n vss", "lower"),
+    ("xm_fb_p_n", "nmosHV", "8u 0.45u 1", "resp phi2f top_p vss", "lower"),
+    ("xm_fb_n_n", "nmosHV", "8u 0.45u 1", "resn phi2f top_n vss", "lower"),
+    ("xm_fa_p_n", "nmosHV", "8u 0.45u 1", "outp phi1 top_p vss", "lower"),
+    ("xm_fa_n_n", "nmosHV", "8u 0.45u 1", "outn phi1 top_n vss", "lower"),
+    ("xm_az_p_n", "nmosHV", "2u 0.45u 1", "outp phi2e bottom_p vss", "lower"),
+    ("xm_az_n_n", "nmosHV", "2u 0.45u 1", "outn phi2e bottom_n vss", "lower"),
+    ("xm_pc_p_n", "nmosHV", "4u 0.45u 1", "vcm phic bottom_p vss", "lower"),
+    ("xm_pc_n_n", "nmosHV", "4u 0.45u 1", "vcm phic bottom_n vss", "lower"),
+    ("xm_pk_p_n", "nmosHV", "2u 0.45u 1", "vcm park outp vss", "lower"),
+    ("xm_pk_n_n", "nmosHV", "2u 0.45u 1", "vcm park outn vss", "lower"),
+    ("xm_in_p_p", "pmosHV", "16u 0.45u 1", "inp phi2s_b top_p vdd", "upper"),
+    ("xm_in_n_p", "pmosHV", "16u 0.45u 1", "inn phi2s_b top_n vdd", "upper"),
+    ("xm_fb_p_p", "pmosHV", "16u 0.45u 1", "resp phi2f_b top_p vdd", "upper"),
+    ("xm_fb_n_p", "pmosHV", "16u 0.45u 1", "resn phi2f_b top_n vdd", "upper"),
+    ("xm_fa_p_p", "pmosHV", "16u 0.45u 1", "outp phi1_b top_p vdd", "upper"),
+    ("xm_fa_n_p", "pmosHV", "16u 0.45u 1", "outn phi1_b top_n vdd", "upper"),
+    ("xm_az_p_p", "pmosHV", "4u 0.45u 1", "outp phi2e_b bottom_p vdd", "upper"),
+    ("xm_az_n_p", "pmosHV", "4u 0.45u 1", "outn phi2e_b bottom_n vdd", "upper"),
+    ("xm_pc_p_p", "pmosHV", "8u 0.45u 1", "vcm phic_b bottom_p vdd", "upper"),
+    ("xm_pc_n_p", "pmosHV", "8u 0.45u 1", "vcm phic_b bottom_n vdd", "upper"),
+    ("xm_pk_p_p", "pmosHV", "4u 0.45u 1", "vcm park_b outp vdd", "upper"),
+    ("xm_pk_n_p", "pmosHV", "4u 0.45u 1", "vcm park_b outn vdd", "upper"),
 ]
 
 # OTA, with xota's nets: inp is bottom_n and inn is bottom_p.
 OTA = [
-    ("xmpref", "pmosHV", "28u 4.2u 2", "pref iref vdd", "upper"),
-    ("xmprefc", "pmosHV", "24u 0.45u 2", "iref vbpc pref", "upper"),
-    ("xmpbn", "pmosHV", "14u 4.2u 1", "pbn iref vdd", "upper"),
-    ("xmpbnc", "pmosHV", "12u 0.45u 1", "vbn vbpc pbn", "upper"),
-    ("xmpbc", "pmosHV", "14u 4.2u 1", "vbnc iref vdd", "upper"),
-    ("xmpbs", "pmosHV", "7u 4.2u 1", "vbs iref vdd", "upper"),
-    ("xmpbp", "pmosHV", "1u 2u 1", "vbpc vbpc vdd", "upper"),
-    ("xm3", "pmosHV", "77u 4.2u 4", "fp iref vdd", "upper"),
-    ("xm4", "pmosHV", "77u 4.2u 4", "fn iref vdd", "upper"),
-    ("xm5", "pmosHV", "24u 0.45u 4", "o1p vbpc fp", "upper"),
-    ("xm6", "pmosHV", "24u 0.45u 4", "o1n vbpc fn", "upper"),
-    ("xm13", "pmosHV", "90u 3u 6", "outp iref vdd", "upper"),
-    ("xm14", "pmosHV", "90u 3u 6", "outn iref vdd", "upper"),
-    ("xmnbnc", "nmosHV", "7u 0.9u 1", "vbn vbnc nbn", "lower"),
-    ("xmnbn", "nmosHV", "14u 5.6u 1", "nbn vbn vss", "lower"),
-    ("xmnbc", "nmosHV", "0.8u 2u 1", "vbnc vbnc vss", "lower"),
-    ("xmnbs", "nmosHV", "7u 5.6u 1", "vbs vbs vss", "lower"),
-    ("xmnbp", "nmosHV", "7u 5.6u 1", "vbpc vbs vss", "lower"),
-    ("xm1", "nmosHV", "110u 1.25u 10", "fp bottom_n tail", "lower"),
-    ("xm2", "nmosHV", "110u 1.25u 10", "fn bottom_p tail", "lower"),
-    ("xm1a", "nmosHV", "40u 1u 4", "fp vbnc tail", "lower"),
-    ("xm2a", "nmosHV", "40u 1u 4", "fn vbnc tail", "lower"),
-    ("xm0c", "nmosHV", "42u 0.9u 4", "tail vbnc tailc", "lower"),
-    ("xm0", "nmosHV", "84u 5.6u 6", "tailc vbn vss", "lower"),
-    ("xm7", "nmosHV", "14u 0.9u 2", "o1p vbnc sp", "lower"),
-    ("xm8", "nmosHV", "14u 0.9u 2", "o1n vbnc sn", "lower"),
-    ("xm9", "nmosHV", "28u 5.6u 2", "sp vbn vss", "lower"),
-    ("xm10", "nmosHV", "28u 5.6u 2", "sn vbn vss", "lower"),
-    ("xm11", "nmosHV", "24u 0.45u 4", "outp o1p vss", "lower"),
-    ("xm12", "nmosHV", "24u 0.45u 4", "outn o1n vss", "lower"),
-    ("xmcs1", "nmosHV", "20u 4u 1", "vdd cmgate ctail", "lower"),
-    ("xmcs2", "nmosHV", "20u 4u 1", "vdd cmgate ctail", "lower"),
-    ("xmcr1", "nmosHV", "20u 4u 1", "fp vcm ctail", "lower"),
-    ("xmcr2", "nmosHV", "20u 4u 1", "fn vcm ctail", "lower"),
-    ("xmctc", "nmosHV", "14u 0.9u 2", "ctail vbnc ctailc", "lower"),
-    ("xmct", "nmosHV", "28u 5.6u 2", "ctailc vbn vss", "lower"),
-    ("xrzp", "rppd", "1u 34u 0", "o1p zp", "lower"),
-    ("xrzn", "rppd", "1u 34u 0", "o1n zn", "lower"),
+    ("xmpref", "pmosHV", "28u 4.2u 2", "pref iref vdd vdd", "upper"),
+    ("xmprefc", "pmosHV", "24u 0.45u 2", "iref vbpc pref vdd", "upper"),
+    ("xmpbn", "pmosHV", "14u 4.2u 1", "pbn iref vdd vdd", "upper"),
+    ("xmpbnc", "pmosHV", "12u 0.45u 1", "vbn vbpc pbn vdd", "upper"),
+    ("xmpbc", "pmosHV", "14u 4.2u 1", "vbnc iref vdd vdd", "upper"),
+    ("xmpbs", "pmosHV", "7u 4.2u 1", "vbs iref vdd vdd", "upper"),
+    ("xmpbp", "pmosHV", "1u 2u 1", "vbpc vbpc vdd vdd", "upper"),
+    ("xm3", "pmosHV", "84u 4.2u 4", "fp iref vdd vdd", "upper"),
+    ("xm4", "pmosHV", "84u 4.2u 4", "fn iref vdd vdd", "upper"),
+    ("xm5", "pmosHV", "24u 0.45u 4", "o1p vbpc fp vdd", "upper"),
+    ("xm6", "pmosHV", "24u 0.45u 4", "o1n vbpc fn vdd", "upper"),
+    ("xm13", "pmosHV", "90u 3u 6", "outp iref vdd vdd", "upper"),
+    ("xm14", "pmosHV", "90u 3u 6", "outn iref vdd vdd", "upper"),
+    ("xmrpo_p", "pmosHV", "2u 0.45u 1", "outp phi1_b refreshp_out vdd", "upper"),
+    ("xmrno_p", "pmosHV", "2u 0.45u 1", "outn phi1_b refreshn_out vdd", "upper"),
+    ("xmrps_p", "pmosHV", "2u 0.45u 1", "cmsense phi1_b refreshp_sense vdd", "upper"),
+    ("xmrns_p", "pmosHV", "2u 0.45u 1", "cmsense phi1_b refreshn_sense vdd", "upper"),
+    ("xmcpo_p", "pmosHV", "2u 0.45u 1", "vcm phi2_b refreshp_out vdd", "upper"),
+    ("xmcno_p", "pmosHV", "2u 0.45u 1", "vcm phi2_b refreshn_out vdd", "upper"),
+    ("xmcps_p", "pmosHV", "2u 0.45u 1", "vcm phi2_b refreshp_sense vdd", "upper"),
+    ("xmcns_p", "pmosHV", "2u 0.45u 1", "vcm phi2_b refreshn_sense vdd", "upper"),
+    ("xmnbnc", "nmosHV", "7u 0.9u 1", "vbn vbnc nbn vss", "lower"),
+    ("xmnbn", "nmosHV", "14u 5.6u 1", "nbn vbn vss vss", "lower"),
+    ("xmnbc", "nmosHV", "0.8u 2u 1", "vbnc vbnc vss vss", "lower"),
+    ("xmnbs", "nmosHV", "7u 5.6u 1", "vbs vbs vss vss", "lower"),
+    ("xmnbp", "nmosHV", "7u 5.6u 1", "vbpc vbs vss vss", "lower"),
+    ("xm1", "nmosHV", "110u 1.25u 10", "fp bottom_n tail vss", "lower"),
+    ("xm2", "nmosHV", "110u 1.25u 10", "fn bottom_p tail vss", "lower"),
+    ("xm1a", "nmosHV", "40u 1u 4", "fp vbnc tail vss", "lower"),
+    ("xm2a", "nmosHV", "40u 1u 4", "fn vbnc tail vss", "lower"),
+    ("xm0c", "nmosHV", "42u 0.9u 4", "tail vbnc tailc vss", "lower"),
+    ("xm0", "nmosHV", "84u 5.6u 6", "tailc vbn vss vss", "lower"),
+    ("xm7", "nmosHV", "14u 0.9u 2", "o1p vbnc sp vss", "lower"),
+    ("xm8", "nmosHV", "14u 0.9u 2", "o1n vbnc sn vss", "lower"),
+    ("xm9", "nmosHV", "28u 5.6u 2", "sp vbn vss vss", "lower"),
+    ("xm10", "nmosHV", "28u 5.6u 2", "sn vbn vss vss", "lower"),
+    ("xm11", "nmosHV", "24u 0.45u 4", "outp o1p vss vss", "lower"),
+    ("xm12", "nmosHV", "24u 0.45u 4", "outn o1n vss vss", "lower"),
+    ("xmcs1", "nmosHV", "10u 1u 1", "vdd cmgate ctail vss", "lower"),
+    ("xmcs2", "nmosHV", "10u 1u 1", "vdd cmgate ctail vss", "lower"),
+    ("xmcr1", "nmosHV", "40u 4u 2", "fp vcm ctail vss", "lower"),
+    ("xmcr2", "nmosHV", "40u 4u 2", "fn vcm ctail vss", "lower"),
+    ("xmctc", "nmosHV", "28u 0.9u 4", "ctail vbnc ctailc vss", "lower"),
+    ("xmct", "nmosHV", "56u 5.6u 4", "ctailc vbn vss vss", "lower"),
+    ("xmrpo_n", "nmosHV", "1u 0.45u 1", "outp phi1 refreshp_out vss", "lower"),
+    ("xmrno_n", "nmosHV", "1u 0.45u 1", "outn phi1 refreshn_out vss", "lower"),
+    ("xmrps_n", "nmosHV", "1u 0.45u 1", "cmsense phi1 refreshp_sense vss", "lower"),
+    ("xmrns_n", "nmosHV", "1u 0.45u 1", "cmsense phi1 refreshn_sense vss", "lower"),
+    ("xmcpo_n", "nmosHV", "1u 0.45u 1", "vcm phi2 refreshp_out vss", "lower"),
+    ("xmcno_n", "nmosHV", "1u 0.45u 1", "vcm phi2 refreshn_out vss", "lower"),
+    ("xmcps_n", "nmosHV", "1u 0.45u 1", "vcm phi2 refreshp_sense vss", "lower"),
+    ("xmcns_n", "nmosHV", "1u 0.45u 1", "vcm phi2 refreshn_sense vss", "lower"),
+    ("xmclamp", "pmosHV", "0.5u 2u 1", "cmsense cmsense vcm vcm", "lower"),  # in its own well on vcm
+    ("xrzp", "rppd", "1u 15.3u 0", "o1p zp", "lower"),
+    ("xrzn", "rppd", "1u 15.3u 0", "o1n zn", "lower"),
     ("xrcm", "rppd", "0.5u 1u 0", "cmsense cmgate", "lower"),
-    ("xrsensep", "rppd", "0.5u 48.94u 9", "outp cmsense", "lower"),  # 500 um in ten bars with their bends
-    ("xrsensen", "rppd", "0.5u 48.94u 9", "outn cmsense", "lower"),
-    ("xcdbp", "cmim", "14.1u 14.1u", "iref vdd", "upper"),
-    ("xcdbn", "cmim", "23.1u 23.1u", "vbn vss", "upper"),
-    ("xccp", "cmim", "21.6u 21.6u", "outp zp", "upper"),
-    ("xccn", "cmim", "21.6u 21.6u", "outn zn", "upper"),
-    ("xcsensep", "cmim", "8.16u 8.16u", "outp cmsense", "upper"),
-    ("xcsensen", "cmim", "8.16u 8.16u", "outn cmsense", "upper"),
+    ("xcdbp", "cmim", "14.1u 14.1u", "iref vdd", "lower"),
+    ("xcdbn", "cmim", "23.1u 23.1u", "vbn vss", "lower"),
+    ("xccp", "cmim", "29.4u 29.4u", "outp zp", "upper"),
+    ("xccn", "cmim", "29.4u 29.4u", "outn zn", "upper"),
+    ("xcsensep", "cmim", "8.16u 8.16u", "cmsense outp", "upper"),
+    ("xcsensen", "cmim", "8.16u 8.16u", "cmsense outn", "upper"),
+    ("xcrefreshp", "cmim", "14.1u 14.1u", "refreshp_out refreshp_sense", "upper"),
+    ("xcrefreshn", "cmim", "14.1u 14.1u", "refreshn_out refreshn_sense", "upper"),
 ]
 
 # HOLD ARRAY
@@ -117,6 +135,7 @@ PORTS = ("vdd vss iref inp inn resp resn outp outn vcm phi1 phi1_b phi2 phi2_b p
 BUS = """
 phi2 phi2s phi2f phi1 phi2e phic park vss
 inp inn vss resp resn vss top_p top_n vss bottom_p bottom_n vss outp outn vss fp fn vss o1p o1n vss zp zn vss sp sn vss
+refreshp_out refreshn_out vss refreshp_sense refreshn_sense vss
 vdd iref vcm pref vbpc pbn vbn vbnc nbn vbs tail tailc cmgate ctail ctailc cmsense
 park_b phic_b phi2e_b phi1_b phi2f_b phi2s_b phi2_b
 """.split()
@@ -214,7 +233,7 @@ def boxes(cell, layer):
 
 # MOS
 def mos(top, row, pcell, cell, tie, nets):
-    drain, gate, source = nets.split()
+    drain, gate, source, bulk = nets.split()
     activ = max(boxes(cell, (1, 0)), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     width, height = activ[2], activ[3]
     strips = [b for b in boxes(cell, M1) if b[1] <= 0 and b[3] >= height]
@@ -226,7 +245,7 @@ def mos(top, row, pcell, cell, tie, nets):
     tie_column = row.column(row.cursor + 0.5)
     place = Place(top, row, tie_column + 1.5, height + 0.57)
     place.device(tie, -2.0)
-    place.stack("vdd" if pcell == "pmosHV" else "vss", -1.5, height - 0.4, 0)
+    place.stack(bulk, -1.5, boxes(tie, (1, 0))[0][3] - 0.4, 0)
 
     # stub columns
     first = row.column(place.x + 0.1) - place.x
@@ -268,17 +287,19 @@ def mos(top, row, pcell, cell, tie, nets):
     place.stack(drain, d_column, middle, 1, low_pad=False)
 
     right = place.x + max(width, d_column + 0.2)
-    row.wells.append((place.x - 3.0, place.at(0, height + 0.7)[1], right + 0.5, place.at(0, -1.3)[1]))
+    well = bulk if pcell == "pmosHV" else None
+    edge = max(height, boxes(tie, (1, 0))[0][3]) + 0.7
+    row.wells.append((place.x - 3.0, place.at(0, edge)[1], right + 0.5, place.at(0, -1.3)[1], well))
     row.cursor = right + MOS_GAP
 
 
-def end_tie(top, row, pcell, tie):
+def end_tie(top, row, tie, bulk, well):
     height = boxes(tie, (1, 0))[0][3]
     tie_column = row.column(row.cursor + 0.5)
     place = Place(top, row, tie_column + 1.5, height + 0.57)
     place.device(tie, -2.0)
-    place.stack("vdd" if pcell == "pmosHV" else "vss", -1.5, height - 0.4, 0)
-    row.wells.append((place.x - 3.0, place.at(0, height + 0.7)[1], place.x, place.at(0, -1.3)[1]))
+    place.stack(bulk, -1.5, height - 0.4, 0)
+    row.wells.append((place.x - 3.0, place.at(0, height + 0.7)[1], place.x, place.at(0, -1.3)[1], well))
     row.cursor = place.x + MOS_GAP
 
 
@@ -394,7 +415,8 @@ def main(output):
     ties = {}
     for name, (pcell, parameters) in list(requests.items()):
         if pcell in ("nmosHV", "pmosHV"):
-            height = um(parameters["w"]) / int(parameters["ng"])
+            # A tie is as long as the fingers beside it, and 1 um at least to hold its via.
+            height = max(um(parameters["w"]) / int(parameters["ng"]), 1.0)
             tie, tie_request = request("ptap1" if pcell == "nmosHV" else "ntap1", f"1u {height:g}u")
             requests[tie] = tie_request
             ties[name] = tie
@@ -410,32 +432,35 @@ def main(output):
     upper = Row(-1, 0.5 + TRACK * len(BUS) + 0.8, COLUMN)
     hold_array(top, upper, cells[request("cmim", f"{HOLD_UNIT} {HOLD_UNIT}")[0]])
     for row_name, row in (("lower", lower), ("upper", upper)):
-        previous = None
+        last = None
         for name, pcell, sizes, device_nets, where in table:
             if where != row_name:
                 continue
             key = request(pcell, sizes)[0]
-            if previous in ("nmosHV", "pmosHV") and pcell != previous:
-                end_tie(top, row, previous, cells[ties[last_key]])
+            if last and pcell != last[0]:
+                end_tie(top, row, *last[1:])
+                last = None
             if pcell in ("nmosHV", "pmosHV"):
                 mos(top, row, pcell, cells[key], cells[ties[key]], device_nets)
-                last_key = key
+                bulk = device_nets.split()[3]
+                last = (pcell, cells[ties[key]], bulk, bulk if pcell == "pmosHV" else None)
             elif pcell == "rppd":
                 resistor(top, row, cells[key], device_nets)
             else:
                 capacitor(top, row, cells[key], device_nets)
-            previous = pcell
-        if previous in ("nmosHV", "pmosHV"):
-            end_tie(top, row, previous, cells[ties[last_key]])
+        if last:
+            end_tie(top, row, *last[1:])
     wires(top)
 
     # wells and thick oxide
     for row in (lower, upper):
-        x0, x1 = min(w[0] for w in row.wells), max(w[2] for w in row.wells)
-        ys = [w[1] for w in row.wells] + [w[3] for w in row.wells]
-        if row is upper:
-            top.rect(NWELL, x0, min(ys), x1, max(ys))
-        top.rect(THICK_OXIDE, x0, min(ys), x1, max(ys))
+        bounds = lambda slots: (min(w[0] for w in slots), min(min(w[1], w[3]) for w in slots),
+                                max(w[2] for w in slots), max(max(w[1], w[3]) for w in slots))
+        top.rect(THICK_OXIDE, *bounds(row.wells))
+        for _, group in itertools.groupby(row.wells, key=lambda w: w[4]):
+            group = list(group)
+            if group[0][4]:
+                top.rect(NWELL, *bounds(group))
 
     library.write_gds(str(output))
 

@@ -357,6 +357,8 @@ def hold_array(top, row, cell):
             unit_terminals(place, x, y, side, plate_column, metal_column, *HOLD_NETS[kind])
 
     # dummy ring
+    # Neighbouring dummies join both plates across the gap through a TopVia1, which shorts every dummy, and
+    # the ring is tied to vss at its corner next to the bus.
     ring = [(j, i) for j in range(rows) for i in range(columns) if HOLD_PATTERN[j][i] == "D"]
     for j, i in ring:
         x, y = i * pitch, j * pitch

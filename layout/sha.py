@@ -130,15 +130,15 @@ PORTS = ("vdd vss iref inp inn resp resn outp outn vcm phi1 phi1_b phi2 phi2_b p
 
 # BUS
 # Tracks from the lower row up. Each row's clocks lie next to it, so that no clock stub runs beside a
-# stub of the hold capacitors. Every differential pair lies between two grounded tracks, so that both of
-# its nets see the same neighbours. The first vss track takes the stubs.
-BUS = """
-phi2 phi2s phi2f phi1 phi2e phic park vss
-inp inn vss resp resn vss top_p top_n vss bottom_p bottom_n vss outp outn vss fp fn vss o1p o1n vss zp zn vss sp sn vss
-refreshp_out refreshn_out vss refreshp_sense refreshn_sense vss
-vdd iref vcm pref vbpc pbn vbn vbnc nbn vbs tail tailc cmgate ctail ctailc cmsense
-park_b phic_b phi2e_b phi1_b phi2f_b phi2s_b phi2_b
-""".split()
+# stub of the hold capacitors. Every net of a differential pair lies between two grounded tracks: both nets
+# of a pair see the same neighbours, and the pair's coupling, which counts twice in differential settling,
+# becomes capacitance to ground. The first vss track takes the stubs.
+PAIRS = "inp inn resp resn top_p top_n bottom_p bottom_n outp outn fp fn o1p o1n zp zn sp sn".split()
+PAIRS += "refreshp_out refreshn_out refreshp_sense refreshn_sense".split()
+BUS = ("phi2 phi2s phi2f phi1 phi2e phic park vss".split()
+       + [track for net in PAIRS for track in (net, "vss")]
+       + "vdd iref vcm pref vbpc pbn vbn vbnc nbn vbs tail tailc cmgate ctail ctailc cmsense".split()
+       + "park_b phic_b phi2e_b phi1_b phi2f_b phi2s_b phi2_b".split())
 
 # PITCHES
 # Stubs of the lower row use even columns and those of the upper row odd ones, so the two never meet.

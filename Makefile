@@ -7,7 +7,7 @@ TABLE := sed -n '/^ *input V/,/^power_mw/p'
 .PHONY: convert test pytest signoff gmid rtl sweep ripple crossings clean
 
 # CONVERTER AT TYPICAL
-convert:
+convert: layout
 	signoff sim $(CONFIG) convert --corner tt
 	@$(TABLE) $(CONVERT_LOG)
 
@@ -18,18 +18,18 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run whole, and the second runs even when the first fails.
-signoff:
+signoff: layout
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/sha.toml || status=1; \
 	exit $$status
 
 # RECORDS OUTSIDE CI
-sweep:
+sweep: layout
 	signoff sim $(RECORDS) sweep --corner tt
 	@$(TABLE) build/signoff/records.sim.sweep/spec/sweep/tt/command.log
 
-ripple:
+ripple: layout
 	signoff sim $(RECORDS) steady --corner tt
 	@$(TABLE) build/signoff/records.sim.steady/spec/steady/tt/command.log
 	signoff sim $(RECORDS) ripple --corner tt
@@ -40,7 +40,7 @@ ripple:
 BLOCK_BENCHES := clockgen comparator levels sha mdac stability startup
 SIM_CROSSING := signoff sim $(RECORDS) $(BLOCK_BENCHES) --samples 0
 
-crossings:
+crossings: layout
 	$(SIM_CROSSING) --corner ff_hot --at vdd=3.0 --at vddd=1.08 --out build/crossings/ff_hot_low_supply
 	$(SIM_CROSSING) --corner ss_cold --at vdd=3.6 --at vddd=1.32 --out build/crossings/ss_cold_high_supply
 	$(SIM_CROSSING) --corner ss_passives_bcs --out build/crossings/ss_passives_bcs

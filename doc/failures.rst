@@ -171,3 +171,100 @@ MDAC bench without its real load
 - **Fix.** SAMPLE is high in every other clock, as the sequencer raises it in c0. In the clock after, the MDAC
   amplifies the held input while the SHA samples its residue through phi2f, and the bench reads one level every
   two clocks. Rerun: ``signoff sim signoff/adc.toml mdac --corner tt`` (0.18 mV at tt).
+
+Comparator offset search too slow for its samples
+-------------------------------------------------
+
+- **Failed.** The first offset search in the comparator bench took 80 s of one core a run at tt, so the
+  comparator_offset row (30 samples at five corners) would have cost over three hours of CI.
+- **Cause.** Each bisection step used ``alterparam`` and ``reset``, and every ``reset`` reads the kit's model
+  libraries again, which took 48 s over the 26 steps. The decision transient's 50 ps step limit took most of
+  the rest.
+- **Fix.** The search alters the input and clock sources in place (``alter``), which keeps the circuit and its
+  mismatch draw, takes 11 steps over +-150 mV, and lets the decision transient's step grow to 0.5 ns between
+  edges. A run takes 16 s at tt with the same figures. Rerun: ``signoff sim signoff/adc.toml comparator --corner
+  tt -j 1`` (30 samples, about 8 min of one core).
+
+Slow switched-capacitor common-mode loop
+----------------------------------------
+
+- **Failed.** With the first switched-capacitor CMFB the SHA hold error was 1.02 mV at tt against 0.5 mV, and the
+  MDAC residue error 0.58 mV, with 0.67 mV of drift in the last 10 ns of amplify. The SHA output common mode sat
+  up to 130 mV above vcm after a large hold and drifted back over several clocks.
+- **Cause.** The common-mode loops crossed at 0.9 MHz (SHA in unity gain) to 2 MHz. The loop is an integrator on
+  the Miller capacitors, now 1.3 and 1.05 pF, and the pair that the first cut used with resistive sensing (20 by
+  4 um sense devices on a 10 uA tail) has about 0.5 pF of gate on a node that 2 x 100 fF drives. The slow common
+  mode turned into a differential error through the second stage.
+- **Fix.** Sense devices of 10 by 1 um, reference devices of 40 by 4 um for offset, and a 20 uA tail with the
+  folding sources raised by 2.5 uA a side. The common-mode loops now cross at 3.5 to 4.5 MHz at tt, and the hold
+  and residue errors fell to 0.046 mV and 0.083 mV. Rerun: ``signoff sim signoff/adc.toml sha --corner tt`` and
+  ``signoff sim signoff/adc.toml mdac --corner tt``.
+
+Common-mode operating point of the stability bench
+--------------------------------------------------
+
+- **Failed.** In the stability bench the SHA OTA in hold sat with its output common mode 83 mV above its level
+  in unity gain, and its inputs 190 mV below its outputs.
+- **Cause.** The switched-capacitor sense node has no DC path in an AC analysis. 10 MOhm from each output to it,
+  and the 10 MOhm input paths, turned tens of nA of device current in the operating point into that offset. We did
+  not find which device carries it, and removing single switches moved it between nodes.
+- **Fix.** 1 MOhm from each output to the sense node, which is what the refresh capacitors amount to at 3 MHz.
+  All three output common modes now agree within 3 mV. Rerun: ``signoff sim signoff/adc.toml stability --corner
+  tt`` (prints sha_output_cm_v, unity_output_cm_v and mdac_output_cm_v).
+
+Bent sense resistors longer than drawn
+--------------------------------------
+
+- **Failed.** LVS of the drawn SHA reported xota/xrsensep and xota/xrsensen as rppd W=0.5 L=510.62 in the layout
+  against L=500 in the schematic.
+- **Cause.** The PCell's l is the length of one bar, and Magic adds the squares of the nine bends to the ten bars.
+- **Fix.** The two resistors are drawn as ten bars of 48.94 um, which Magic extracts as 500 um.
+- **Rerun.** ``make layout && signoff extract signoff/sha.toml sha``
+
+Shorted ports in the first drawn SHA
+------------------------------------
+
+- **Failed.** The first extraction found outp shorted to outn, inp to phi1_b, phi2s and phi2f, and phi2e_b to
+  phic_b.
+- **Cause.** The stub columns of a device were found one by one by rounding up to the column grid, and rounding
+  put two stubs of one device on the same column.
+- **Fix.** Only a device's first column is rounded, and the others follow it at the row's pitch.
+- **Rerun.** ``make layout && signoff extract signoff/sha.toml sha``
+
+Well and oxide margins at the ends of a row
+-------------------------------------------
+
+- **Failed.** DRC of the drawn SHA found NW.e1 and TGO.a at the first tie of each row, and 60 of M2.c1 at drain vias.
+- **Cause.** The NWell and ThickGateOx of a row began at the edge of its first tie, and the Metal2 drain bar ended at
+  the edge of the outermost drain strip, half a via short.
+- **Fix.** NWell and ThickGateOx reach 1 um past the outer ties, and the drain bar covers every drain via by 0.1 um.
+- **Rerun.** ``make layout && signoff run signoff/sha.toml --only drc``
+
+Clock stubs beside the hold-capacitor stubs
+-------------------------------------------
+
+- **Failed.** With every differential pair of the bus shielded by ground tracks, the extracted SHA held every level
+  13.9 mV high at tt (0.39 mV with the first order of tracks), and 11.1 mV at ss_hot.
+- **Cause.** The clock tracks lay at the far side of the bus, so the stubs from the nmos switches ran for tens of
+  um beside the stubs that the hold array brings down from the other row. bottom_n took 2.7 fF from phi2f, 2.4 fF
+  from phi2e and 2.1 fF from phi1, and bottom_p 2.7 fF from phic, about 0.1 fF from each of the others. The
+  difference injected about 9 fC into one summing node.
+- **Fix.** Each row's clocks have the tracks next to that row, so that no clock stub enters the part of the bus
+  where the hold-capacitor stubs run. The clock coupling of bottom_p and bottom_n fell below 0.4 fF each, and the
+  hold error to 0.101 mV at tt and 0.157 mV at ss_hot.
+- **Rerun.** ``make layout && signoff sim signoff/sha.toml sha --corner tt``
+
+Hold error at ss_hot with the switched-capacitor CMFB
+-----------------------------------------------------
+
+- **Failed.** With ota_sha of work_ota 0181d80 drawn, the extracted SHA held to 0.204 mV at tt but 0.604 mV at
+  ss_hot, against 0.138 mV for the same OTA on the schematic with its estimated wire loads.
+- **Cause.** At ss_hot the held value of a 0.96 V level overshoots by about 20 mV at 0.4 of the period and is still
+  moving by 2 mV between 0.45 and 0.5 of the period, where the bench reads it, on the schematic too. The drawn
+  outputs carried 163 fF each to ground and 54 fF between outp and outn, which counts twice for a differential
+  step, against 90 fF estimated.
+- **Fix tried.** A ground track between the two nets of every bus pair took the outp to outn coupling to 2.7 fF
+  (185 fF to ground a side) and the hold error at ss_hot to 0.504 mV, still 4 uV over. Moving the output devices
+  and capacitors to the left end of the rows took the outputs to 154 fF but raised o1p to 121 fF and fp to
+  145 fF, so it was not simulated. The row stays open; the OTA's settling at ss_hot has little margin.
+- **Rerun.** ``make layout && signoff sim signoff/sha.toml sha --corner ss_hot``

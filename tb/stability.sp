@@ -40,8 +40,9 @@ xsha_lnn sha_on vdd sha_ln 0 sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=1
 xsha_lnp sha_on 0 sha_ln vdd sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsha_clp sha_lp vcm cap_cmim w=25.82u l=25.82u
 xsha_cln sha_ln vcm cap_cmim w=25.82u l=25.82u
-xsha_cwp sha_op 0 cparasitic c=50f
-xsha_cwn sha_on 0 cparasitic c=50f
+* Each output of the drawn SHA carries about 185 fF of extracted wiring to ground.
+xsha_cwp sha_op 0 cparasitic c=185f
+xsha_cwn sha_on 0 cparasitic c=185f
 * 10 MOhm gives the inputs their DC level and closes the loop only below 15 kHz; 1 TOhm loses to rshunt.
 rsha_dc_p sha_op sha_inn 10meg
 rsha_dc_n sha_on sha_inp 10meg
@@ -78,8 +79,8 @@ xunity_ctp unity_topp 0 cparasitic c=40f
 xunity_ctn unity_topn 0 cparasitic c=40f
 xunity_cbp unity_inn 0 cparasitic c=20f
 xunity_cbn unity_inp 0 cparasitic c=20f
-xunity_cwp unity_op 0 cparasitic c=110f
-xunity_cwn unity_on 0 cparasitic c=110f
+xunity_cwp unity_op 0 cparasitic c=235f ; 185 fF of extracted wiring and 50 fF of comparator inputs and off switches
+xunity_cwn unity_on 0 cparasitic c=235f
 
 * MDAC OTA IN AMPLIFY (phi2 high)
 xmdac vdd 0 iref_mdac mdac_inp mdac_inn mdac_outp mdac_outn vcm 0 vdd vdd 0 ota_mdac

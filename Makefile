@@ -17,11 +17,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run whole, and the second runs even when the first fails.
+# Both configurations run whole and side by side, so that the SHA's single-thread DRC overlaps the converter's
+# benches. The SHA's report follows the converter's.
 signoff: layout
 	status=0; \
+	signoff run signoff/sha.toml > build/sha.signoff.log 2>&1 & sha=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/sha.toml || status=1; \
+	wait $$sha || status=1; \
+	cat build/sha.signoff.log; \
 	exit $$status
 
 # RECORDS OUTSIDE CI

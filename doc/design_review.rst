@@ -105,7 +105,8 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
      - A delay line of rppd into cap_cmim stages squared by inverters, the level shifter's inner nodes held
        within the rails, and reltol 1e-4 in the conversion deck.
      - ``convert`` at all five corners. ``clockgen`` prints max_excursion_mv (own row clock_excursion). The
-       input sweep with overload (``make sweep``) is written but not run yet.
+       input sweep with overload (``make sweep``) converted all eighteen inputs on the circuit before the
+       StrongARM, the switched-capacitor CMFB and the drawn SHA, and is not run on this circuit yet.
    * - The clock-gap figure leaves out phic falling before phi2s and phi2f fall, and ff at 3.6 V and -40 C gives
        the shortest gaps.
      - major
@@ -114,21 +115,22 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
    * - The SHA OTA's unity-gain loop through the phi2e switches has 52 to 58 deg, and only the hold loop is
        measured.
      - major
-     - sha_pm_deg is to be the lower of the two loops, with the OTA compensated for both.
-     - Not built yet (pending row sha-unity-gain-loop).
+     - sha_pm_deg is the lower of the two loops, and the OTA is compensated for both with the drawn output load.
+     - ``stability`` at every corner (row sha_stability).
    * - The comparators are triode-input latches with no clocked tail, not StrongARMs, and their offset is not
        measured.
      - major
-     - StrongARM comparators with a clocked tail, input pairs in saturation and a 30-sample offset row.
-     - Not built yet (pending row comparator-strongarm).
+     - StrongARM comparators with a clocked tail, input pairs in saturation, charge dummies and the SR latch.
+     - ``comparator`` at every corner with 30 samples (own rows comparator_offset and comparator_kickback, and
+       comparator_decisions), then ``convert``.
    * - Both OTAs sense the output common mode with 260 kOhm resistors, not switched-capacitor CMFB.
      - major
-     - Switched-capacitor CMFB in both OTAs.
-     - Not built yet (pending row ota-sc-cmfb).
+     - Switched-capacitor CMFB in both OTAs, with 100 fF sense and 300 fF refresh capacitors.
+     - ``stability`` (rows sha_cm_stability and mdac_cm_stability) and ``startup`` at every corner.
    * - Input-referred noise is 508 uV at tt against 400 uV.
      - major
      - Nulling resistors near 1/gm2, Miller capacitors sized for the noise bandwidth.
-     - ``noise`` at every corner (row noise), still missed and pending.
+     - ``noise`` at every corner (row noise).
    * - The MDAC bench holds SAMPLE high, so the SHA never loads the MDAC while it settles.
      - minor
      - SAMPLE is high in every other clock, and the MDAC amplifies while the SHA samples its residue.

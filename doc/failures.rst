@@ -266,5 +266,11 @@ Hold error at ss_hot with the switched-capacitor CMFB
 - **Fix tried.** A ground track between the two nets of every bus pair took the outp to outn coupling to 2.7 fF
   (185 fF to ground a side) and the hold error at ss_hot to 0.504 mV, still 4 uV over. Moving the output devices
   and capacitors to the left end of the rows took the outputs to 154 fF but raised o1p to 121 fF and fp to
-  145 fF, so it was not simulated. The row stays open; the OTA's settling at ss_hot has little margin.
-- **Rerun.** ``make layout && signoff sim signoff/sha.toml sha --corner ss_hot``
+  145 fF, so it was not simulated.
+- **Fix tried.** Miller capacitors of 1.5 pF in place of 1.3 pF (31.6 um squares) gave 1.68 mV at ss_hot. A 7 kOhm
+  nulling resistor (l = 26.8 um) gave 0.681 mV there.
+- **Fix.** A 5.5 kOhm nulling resistor (l = 21 um) puts the zero closer to the second pole with the drawn output
+  load. The extracted SHA then holds to 0.244 mV at tt, 0.357 mV at ss_cold, 0.449 mV at ss_hot and 0.176 mV at
+  ff_hot.
+- **Rerun.** ``make layout && signoff sim signoff/sha.toml sha --corner ss_hot``, with the resistor length changed
+  in both ip/sha.spice and layout/sha.py.

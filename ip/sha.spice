@@ -38,8 +38,8 @@ xm12 outn o1n vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12
 xm13 outp iref vdd vdd sg13_hv_pmos w=90u l=3u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; 45 uA, shorter than the pmos unit since its ratio error only moves o1
 xm14 outn iref vdd vdd sg13_hv_pmos w=90u l=3u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u
 * COMPENSATION
-xrzp o1p zp vss rppd w=1u l=15.3u b=0 ; 4 kOhm, near 1/gm2 so the loop rolls off above the zero
-xrzn o1n zn vss rppd w=1u l=15.3u b=0
+xrzp o1p zp vss rppd w=1u l=21u b=0 ; 5.5 kOhm, a little above 1/gm2 so the zero takes the extracted output load
+xrzn o1n zn vss rppd w=1u l=21u b=0
 xccp outp zp cap_cmim w=29.4u l=29.4u ; 1.3 pF, loops cross 22 MHz in hold and 28 MHz in unity gain at tt, within the noise budget
 xccn outn zn cap_cmim w=29.4u l=29.4u
 * COMMON-MODE FEEDBACK

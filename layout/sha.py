@@ -105,8 +105,8 @@ OTA = [
     ("xmcps_n", "nmosHV", "1u 0.45u 1", "vcm phi2 refreshp_sense vss", "lower"),
     ("xmcns_n", "nmosHV", "1u 0.45u 1", "vcm phi2 refreshn_sense vss", "lower"),
     ("xmclamp", "pmosHV", "0.5u 2u 1", "cmsense cmsense vcm vcm", "lower"),  # in its own well on vcm
-    ("xrzp", "rppd", "1u 15.3u 0", "o1p zp", "lower"),
-    ("xrzn", "rppd", "1u 15.3u 0", "o1n zn", "lower"),
+    ("xrzp", "rppd", "1u 21u 0", "o1p zp", "lower"),
+    ("xrzn", "rppd", "1u 21u 0", "o1n zn", "lower"),
     ("xrcm", "rppd", "0.5u 1u 0", "cmsense cmgate", "lower"),
     ("xcdbp", "cmim", "14.1u 14.1u", "iref vdd", "lower"),
     ("xcdbn", "cmim", "23.1u 23.1u", "vbn vss", "lower"),

@@ -54,17 +54,18 @@ crossings`, which are written but were not run on this circuit.
 
 ## Use
 
-`signoff` is a tool that this project needs: it runs the benches at the four locked corners and holds each
+`signoff` is a tool that this project needs: it runs the benches at the five locked corners and holds each
 figure to the specification. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that what
 fails stands on `signoff/pending`. The project also needs ngspice 45 with d_cosim, Icarus Verilog 13 and the IHP
-SG13G2 kit in `$PDK_ROOT`, as this kind of machine has them, and Python 3 with numpy and pytest.
+SG13G2 kit in `$PDK_ROOT` with its KLayout PCells, as this kind of machine has them, and Python 3 with numpy,
+pytest and gdstk.
 
 On a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole converter at tt and prints the nine codes beside their ideal values, and the power |
-| `make test` | runs the pytest tests and the whole sign-off of both configurations, `signoff/adc.toml` and `signoff/sha.toml` |
+| `make test` | runs the pytest tests, draws the SHA core and runs the whole sign-off of both configurations, `signoff/adc.toml` and `signoff/sha.toml` |
 
 `make gmid` rebuilds the gm/ID table in `cyclic/gmid_table.csv` from ngspice sweeps. `make sweep`, `make ripple`
 and `make crossings` run records outside CI from `tb/records.toml`.
@@ -78,7 +79,8 @@ and `make crossings` run records outside CI from `tb/records.toml`.
 | `tb/` | ngspice benches; `core.inc` is the analog core as the block benches use it |
 | `cyclic/` | Python: gm/ID tables, the conversion run, bench figures and their measurement functions |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | datasheet, design review table, design failure notes |
+| `layout/` | `sha.py`, the gdstk script of the drawn SHA core, with its PCell generator and picture script |
+| `doc/` | datasheet, design review table, design failure notes, layout picture |
 | `tests/` | pytest tests of the measurement code |
 
 ## Simulation settings

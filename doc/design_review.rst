@@ -139,8 +139,8 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
      - minor
      - The nine conversions run as three transients of three, side by side, each with a 4 us reset and a
        warm-up conversion.
-     - The ``.ci/run`` time is not recorded yet. Single-bench runs of every bench at every corner, seven at a
-       time on the 8 cores, took about 50 min.
+     - Not met yet (pending row ci-time). With the extracted SHA a conversion transient takes 18 min of one
+       core at tt under load, and the offset bench about 3 min a sample. The README gives the ``.ci/run`` time.
    * - With phic the SHA's hold error is 0.120 mV at tt against 0.038 mV with phic tied low, and nothing says
        what the technique buys at this OTA gain.
      - minor

@@ -19,38 +19,51 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level SPICE with junction areas and estimated wire loads),
-from single-bench `signoff sim signoff/adc.toml BENCH --corner C` runs of the committed circuit, one bench at one
-corner each. Nothing here comes from the model or an extracted layout, since neither exists yet. The worst column
-is the worst of the five locked corners.
+The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
+capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Each figure below
+comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, on the circuit named
+in the Source column. "Drawn SHA" means the committed circuit with the extracted SHA. "Schematic SHA, 4 kOhm" means
+the same circuit before the SHA OTA's nulling resistor went from 4 kOhm to 5.5 kOhm, with the SHA as a schematic.
+No figure comes from the model, which is not built yet. The worst column is the worst of the five locked corners.
 
-| Row | Limit | tt | Worst (corner) | Bench |
+| Row | Limit | tt | Worst (corner) | Bench, source |
 |---|---|---|---|---|
-| SHA hold error, fitted gain removed | 0.5 mV | 0.053 mV | 0.125 mV (ss_hot) | sha |
-| SHA hold error with phic tied low (recorded) | none | 0.028 mV | 0.051 mV (ss_cold) | sha |
-| MDAC residue error, SHA sampling the residue | 0.5 mV | 0.115 mV | 0.135 mV (ss_hot) | mdac |
-| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -7.49 LSB | tt only | offset |
-| Input-referred noise, estimate | 400 uV | 508 uV | 524 uV (ff_hot), missed | noise |
-| Power while converting | 4 mW (2 mW stretch) | 1.36 mW | 1.51 mW (ff_cold) | convert |
-| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0 LSB | 0.125 LSB (ff_cold, ff_hot) | convert |
-| SHA OTA phase margin in hold, differential | 60 deg | 78.7 deg | 72.3 deg (ff_cold) | stability |
-| SHA OTA phase margin, common mode | 45 deg | 62.4 deg | 59.2 deg (ff_cold) | stability |
-| MDAC OTA phase margin, differential | 60 deg | 73.5 deg | 65.5 deg (ff_cold) | stability |
-| MDAC OTA phase margin, common mode | 45 deg | 68.8 deg | 63.2 deg (ff_hot) | stability |
-| Start-up to settled bias and common modes | 10 us | 1.5 us | 1.5 us (tt, ss_cold, ss_hot) | startup |
-| Least non-overlap gap of the clock generator | 2 ns | 3.42 ns | 2.70 ns (ff_cold) | clockgen |
-| Largest clock generator node beyond a rail | 300 mV | 117 mV | 158 mV (ss_cold) | clockgen |
-| Comparator resolution at 1 mV overdrive | 6 ns | 3.3 ns | 5.0 ns (ss_hot) | comparator |
-| Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 4 (ff_cold), missed | comparator |
-| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels |
-| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels |
+| SHA hold error, fitted gain removed | 0.5 mV | 0.244 mV | 0.449 mV (ss_hot) | sha.toml sha, drawn SHA |
+| SHA hold error with phic tied low (recorded) | none | 0.114 mV | 0.283 mV (ss_hot) | sha.toml sha, drawn SHA |
+| SHA absolute hold gain (recorded) | none | 0.9988 | 0.9984 (ss_hot) | sha.toml sha, drawn SHA |
+| MDAC residue error, SHA sampling the residue | 0.5 mV | 0.077 mV | 0.190 mV (ss_cold) | mdac, schematic SHA, 4 kOhm |
+| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -7.08 LSB | tt only | offset, schematic SHA, 4 kOhm |
+| Input-referred noise, estimate | 400 uV | 299 uV | 361 uV (ff_hot) | noise, schematic OTAs (ff_hot with 5.5 kOhm) |
+| Power while converting | 4 mW (2 mW stretch) | 1.44 mW | tt only | convert, drawn SHA |
+| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | tt only | convert, drawn SHA |
+| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 82.4 deg | 71.3 deg (ff_hot) | stability, schematic OTA with the drawn output load |
+| SHA OTA phase margin, common mode | 45 deg | 83.2 deg | 79.4 deg (ff_hot) | stability, as above |
+| MDAC OTA phase margin, differential | 60 deg | 81.2 deg | 75.9 deg (ff_hot) | stability, schematic |
+| MDAC OTA phase margin, common mode | 45 deg | 77.5 deg | 74.9 deg (ff_hot) | stability, schematic |
+| Start-up to settled bias and common modes | 10 us | 1.68 us | 1.68 us (tt, ss_cold; others not run) | startup, schematic SHA, 4 kOhm |
+| Least non-overlap gap of the clock generator | 2 ns | 3.42 ns | 2.70 ns (ff_cold) | clockgen, schematic |
+| Largest clock generator node beyond a rail | 300 mV | 117 mV | 158 mV (ss_cold) | clockgen, schematic |
+| Comparator resolution at 1 mV overdrive | 6 ns | 1.64 ns | 2.47 ns (ss_hot) | comparator, schematic |
+| Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | comparator, schematic |
+| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -43.0 to 45.4 mV | 49.2 mV (ff_hot) | comparator, schematic |
+| Comparator kickback on the SHA output | 25 mV | 7.1 mV | 9.6 mV (ff_hot) | comparator, schematic |
+| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic |
+| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic |
 | INL, DNL, missing codes, SNDR, model agreement | specification | not built | not built | model |
 | Sequencer bench, reset test, flow slack and violations | specification | not built | not built | logic, flow |
 
-The SHA phase margin is that of the hold loop alone; the unity-gain sampling loop is not measured yet. The
-comparators are still the first cut's triode-input latches, and the OTAs still sense their common mode with
-resistors. Both are on `signoff/pending`, as are the drawn SHA, `make sweep`, `make ripple` and `make
-crossings`, which are written but were not run on this circuit.
+The drawn SHA measures 548 by 145 um (79,226 um2) with its dummy ring, from `signoff run signoff/sha.toml`
+on the 4 kOhm layout, which also gave zero DRC errors and an LVS match. The 5.5 kOhm resistor adds 5.7 um of rppd
+a side. The full `signoff run` of both configurations at all five corners, mismatch included, is what `.ci/run`
+does; its time is below.
+
+### Records outside CI
+
+- `make sweep` converted all eighteen inputs at tt, with +1.3 V and -1.3 V each followed by a normal input, on the
+  circuit before the StrongARM, the switched-capacitor CMFB and the drawn SHA. Seventeen codes equalled their
+  ideal values and 0.8487 V gave 945 against 946 (0.534 LSB). No conversion stopped. It is not run on this circuit
+  yet.
+- `make ripple` and `make crossings` are not run yet. All three stand on `signoff/pending`.
 
 ## Use
 
@@ -92,8 +105,13 @@ and `make crossings` run records outside CI from `tb/records.toml`.
 - Noise is an estimate. ngspice has no periodic noise analysis, so `noise` adds kT/C of the sampling capacitors to
   the integrated `.noise` output of each OTA in its hold or amplify configuration.
 
-## CPU time of the conversion run
+## CPU time
 
 The nine conversions run as three transients of three, side by side, each with a 4 us reset and a warm-up
-conversion, and with reltol 1e-4. At tt, with no other run on the machine, each transient took about 9.5 min of
-one core. The whole `.ci/run` on this circuit has not been timed yet.
+conversion, and with reltol 1e-4. With the extracted SHA one conversion run at tt took 18 min, each transient
+on one core, with about seven other runs on the 8 cores. With the schematic SHA it took 9.5 min on an idle
+machine. The extracted SHA also brings the offset bench to about 3 min of one core a sample, so its 150 samples
+are the largest part of `.ci/run`.
+
+`make test` runs both sign-offs side by side. On a clean clone, with an empty HOME, `signoff run signoff/sha.toml`
+ended `SIGNOFF PASS` after about 20 min, alongside the converter's run.

@@ -21,8 +21,8 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 
 The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Each figure below
-comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, on the circuit named
-in the Source column. "Drawn SHA" means the committed circuit with the extracted SHA. "Schematic SHA, 4 kOhm" means
+comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, or, where the last
+column says .ci/run, from the clean-clone `.ci/run` of the committed circuit, on the circuit named there. "Drawn SHA" means the committed circuit with the extracted SHA. "Schematic SHA, 4 kOhm" means
 the same circuit before the SHA OTA's nulling resistor went from 4 kOhm to 5.5 kOhm, with the SHA as a schematic.
 No figure comes from the model, which is not built yet. The worst column is the worst of the five locked corners.
 
@@ -31,9 +31,9 @@ No figure comes from the model, which is not built yet. The worst column is the 
 | SHA hold error, fitted gain removed | 0.5 mV | 0.244 mV | 0.449 mV (ss_hot) | sha.toml sha, drawn SHA |
 | SHA hold error with phic tied low (recorded) | none | 0.114 mV | 0.283 mV (ss_hot) | sha.toml sha, drawn SHA |
 | SHA absolute hold gain (recorded) | none | 0.9988 | 0.9984 (ss_hot) | sha.toml sha, drawn SHA |
-| MDAC residue error, SHA sampling the residue | 0.5 mV | 0.077 mV | 0.190 mV (ss_cold) | mdac, schematic SHA, 4 kOhm |
-| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -7.08 LSB | tt only | offset, schematic SHA, 4 kOhm |
-| Input-referred noise, estimate | 400 uV | 299 uV | 361 uV (ff_hot) | noise, schematic OTAs (ff_hot with 5.5 kOhm) |
+| MDAC residue error, SHA sampling the residue | 0.5 mV | 0.135 mV | 0.144 mV (ff_hot) | mdac, drawn SHA, .ci/run |
+| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -6.44 LSB | tt only | offset, drawn SHA, .ci/run |
+| Input-referred noise, estimate | 400 uV | 321 uV | 361 uV (ff_hot) | noise, schematic OTAs, .ci/run |
 | Power while converting | 4 mW (2 mW stretch) | 1.44 mW | tt only | convert, drawn SHA |
 | Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | tt only | convert, drawn SHA |
 | SHA OTA phase margin, lower of hold and unity gain | 60 deg | 82.4 deg | 71.3 deg (ff_hot) | stability, schematic OTA with the drawn output load |

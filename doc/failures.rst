@@ -274,3 +274,21 @@ Hold error at ss_hot with the switched-capacitor CMFB
   ff_hot.
 - **Rerun.** ``make layout && signoff sim signoff/sha.toml sha --corner ss_hot``, with the resistor length changed
   in both ip/sha.spice and layout/sha.py.
+
+Conversion stop at ff_cold with the drawn SHA
+---------------------------------------------
+
+- **Failed.** In the clean-clone ``.ci/run`` the second of the three ff_cold conversion transients stopped with
+  "timestep too small, cause unrecorded" at 10.84 us. The other four corners converted.
+- **Cause.** Not found yet. It is the first ff_cold conversion with the extracted SHA, the StrongARM and the
+  switched-capacitor CMFB together.
+- **Fix.** None yet. The row stands on ``signoff/pending``.
+- **Rerun.** ``make layout && signoff sim signoff/adc.toml convert --corner ff_cold``. Add ``set ngdebug`` to the
+  control block of that run's part1/convert.sp to name the node that goes NaN.
+
+Start-up bench time-out under load
+----------------------------------
+
+- **Failed.** In the same run the startup bench gave no figure at three corners. ngspice had not finished after 30
+  minutes, while the five conversions and the offset samples shared the 8 cores.
+- **Fix.** The bench's time-out is 90 minutes. This is not checked by a whole run yet.

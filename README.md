@@ -35,7 +35,7 @@ No figure comes from the model, which is not built yet. The worst column is the 
 | Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -6.44 LSB | tt only | offset, drawn SHA, .ci/run |
 | Input-referred noise, estimate | 400 uV | 321 uV | 361 uV (ff_hot) | noise, schematic OTAs, .ci/run |
 | Power while converting | 4 mW (2 mW stretch) | 1.44 mW | tt only | convert, drawn SHA |
-| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 1.232 LSB (ss_hot, -0.9985 V gave 2); ss_cold and ff_cold not finished | convert, drawn SHA, .ci/run |
+| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 1.232 LSB (ss_hot, -0.9985 V gave 2). ff_cold stopped, pending | convert, drawn SHA, .ci/run |
 | SHA OTA phase margin, lower of hold and unity gain | 60 deg | 82.4 deg | 71.3 deg (ff_hot) | stability, schematic OTA with the drawn output load |
 | SHA OTA phase margin, common mode | 45 deg | 83.2 deg | 79.4 deg (ff_hot) | stability, as above |
 | MDAC OTA phase margin, differential | 60 deg | 81.2 deg | 75.9 deg (ff_hot) | stability, schematic |

@@ -115,3 +115,5 @@ are the largest part of `.ci/run`.
 
 `make test` runs both sign-offs side by side. On a clean clone, with an empty HOME, `signoff run signoff/sha.toml`
 ended `SIGNOFF PASS` after about 20 min, alongside the converter's run.
+The converter's spec stage took 5586 s in that run and ended with the ff_cold conversion stop and three
+start-up time-outs (see `doc/failures.rst`), so that `.ci/run` was not green and its whole time is not recorded.

@@ -280,15 +280,23 @@ Conversion stop at ff_cold with the drawn SHA
 
 - **Failed.** In the clean-clone ``.ci/run`` the second of the three ff_cold conversion transients stopped with
   "timestep too small, cause unrecorded" at 10.84 us. The other four corners converted.
-- **Cause.** Not found yet. It is the first ff_cold conversion with the extracted SHA, the StrongARM and the
-  switched-capacitor CMFB together.
-- **Fix.** None yet. The row stands on ``signoff/pending``.
-- **Rerun.** ``make layout && signoff sim signoff/adc.toml convert --corner ff_cold``. Add ``set ngdebug`` to the
-  control block of that run's part1/convert.sp to name the node that goes NaN.
+- **Cause.** The stop came 4 ns after a rising edge of lat. A rerun of that transient that saved every node from
+  10.70 us took other steps and went through, and showed side_m and side_p of both StrongARMs at 4.09 V, 0.49 V
+  above VDD, as latd rose. The inner node of the SR latch's pmos stack, which floats whenever both of its devices
+  are off, reached 0.36 V above VDD in the comparator bench. No node of the other blocks was more than 0.2 V beyond a
+  rail. The comparator bench showed the same at ff_cold, but looked at no inner node.
+- **Fix.** The pmos that drives latd is 2 um wide in place of 8 um, so latd rises about four times slower and the side
+  nodes stay within 0.23 V of VDD. The SR latch is two cross-coupled inverters that set and reset pull down, with no stacked
+  node. The comparator bench prints max_excursion_mv over every inner node (own row comparator_excursion, at most
+  300 mV). Single-bench runs gave 189 to 260 mV (ff_cold) at the five corners, and resolution at most 2.52 ns
+  (ss_hot). The conversion then converted at tt and ff_cold with 0.232 LSB.
+- **Rerun.** ``signoff sim signoff/adc.toml comparator --corner ff_cold --samples 0``, then
+  ``signoff sim signoff/adc.toml convert --corner ff_cold``.
 
 Start-up bench time-out under load
 ----------------------------------
 
 - **Failed.** In the same run the startup bench gave no figure at three corners. ngspice had not finished after 30
   minutes, while the five conversions and the offset samples shared the 8 cores.
-- **Fix.** The bench's time-out is 90 minutes. This is not checked by a whole run yet.
+- **Fix.** The bench's time-out is 90 minutes. In the next clean-clone ``.ci/run`` it finished at all five
+  corners.

@@ -40,7 +40,7 @@ xm14 outn iref vdd vdd sg13_hv_pmos w=90u l=3u ng=6 as=21.6p ad=17.1p ps=122.9u 
 * COMPENSATION
 xrzp o1p zp vss rppd w=1u l=21u b=0 ; 5.5 kOhm, a little above 1/gm2 so the zero takes the extracted output load
 xrzn o1n zn vss rppd w=1u l=21u b=0
-xccp outp zp cap_cmim w=29.4u l=29.4u ; 1.3 pF, loops cross 22 MHz in hold and 28 MHz in unity gain at tt, within the noise budget
+xccp outp zp cap_cmim w=29.4u l=29.4u ; 1.3 pF, loops cross 26 MHz in hold and 38 MHz in unity gain at tt, within the noise budget
 xccn outn zn cap_cmim w=29.4u l=29.4u
 * COMMON-MODE FEEDBACK
 * The refresh capacitors are charged between vcm and the bias level in phi2 and join the sense capacitors in

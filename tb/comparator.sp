@@ -63,7 +63,13 @@ cqb_lo q_b_lo 0 40f
 
 .option method=gear reltol=1e-4
 .control
-save lat q_hi q_b_hi q_lo q_b_lo hold_p hold_n tap_hi tap_lo vdd_hi i(vdd_hi) i(vdd_lo)
+* Every inner node of both comparators, for the excursion beyond the rails.
+set inner = ( ref_p ref_n sig_p sig_n gate_sp gate_sn gate_rp gate_rn lat_b latd tail side_m side_p om op set reset hq hqb )
+set nodes = ( q_hi q_b_hi q_lo q_b_lo )
+foreach node $inner
+  set nodes = ( $nodes xcmp_hi.$node xcmp_lo.$node )
+end
+save lat q_hi q_b_hi q_lo q_b_lo hold_p hold_n tap_hi tap_lo vdd_hi i(vdd_hi) i(vdd_lo) $nodes
 tran 20p 1300n 0 0.5n
 let signal = v(hold_p) - v(hold_n)
 let taps = v(tap_hi) - v(tap_lo)
@@ -164,6 +170,27 @@ while k < 12
   let k = k + 1
 end
 
+* EXCURSION BEYOND THE RAILS
+let excursion = 0
+set worst_node = none
+foreach node $nodes
+  let above = vecmax(v($node)) - supply
+  let below = -vecmin(v($node))
+  if above > 0.1 or below > 0.1
+    echo "excursion at $node, V above and below the rails: $&above $&below"
+  end
+  if above > excursion
+    let excursion = above
+    set worst_node = $node
+  end
+  if below > excursion
+    let excursion = below
+    set worst_node = $node
+  end
+end
+let max_excursion_mv = excursion * 1e3
+echo "largest excursion at $worst_node"
+
 * POWER
 * Energy of the twelve decisions, at the converter's 3 MHz of lat.
 meas tran current_hi avg i(vdd_hi) from=90n to=1290n
@@ -186,6 +213,7 @@ echo "start_defined = $&start_defined"
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_differential_mv = $&kickback_differential_mv"
 echo "tap_kickback_mv = $&tap_kickback_mv"
+echo "max_excursion_mv = $&max_excursion_mv"
 
 * OFFSET
 * Each comparator's threshold is found by bisection over one decision from reset, with the other comparator

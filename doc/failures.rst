@@ -300,3 +300,14 @@ Start-up bench time-out under load
   minutes, while the five conversions and the offset samples shared the 8 cores.
 - **Fix.** The bench's time-out is 90 minutes. In the next clean-clone ``.ci/run`` it finished at all five
   corners.
+
+Planted phic fault missed with the drawn SHA
+--------------------------------------------
+
+- **Failed.** In the clean-clone ``.ci/run`` after the SHA was drawn, the phic_polarity fault turned no item of
+  sha_hold_error from pass to fail.
+- **Cause.** Every converter bench simulates the extracted SHA, so a patch of ip/sha.spice alone changed nothing
+  that was simulated.
+- **Fix.** The patch swaps phic and phic_b on the bottom-plate switches in layout/sha.py as well, and the fault
+  rebuilds the layout. The hold error then read 14.1 to 21.9 mV at the five corners.
+- **Rerun.** ``signoff run signoff/adc.toml --only faults``

@@ -39,15 +39,18 @@ ripple: layout
 	@$(TABLE) build/signoff/records.sim.ripple/spec/ripple/tt/command.log
 
 # Each block's shortest bench at the points that the ranges allow and the corners leave out, and a whole
-# conversion with VDD and VDDD at opposite limits.
-BLOCK_BENCHES := clockgen comparator levels sha mdac stability startup
-SIM_CROSSING := signoff sim $(RECORDS) $(BLOCK_BENCHES) --samples 0
+# conversion with VDD and VDDD at opposite limits. The comparator and stability benches have no VDDD.
+BLOCK_BENCHES := clockgen levels sha mdac startup
+VDD_BENCHES := comparator stability
+SIM_CROSSING := signoff sim $(RECORDS) --samples 0
 
 crossings: layout
-	$(SIM_CROSSING) --corner ff_hot --at vdd=3.0 --at vddd=1.08 --out build/crossings/ff_hot_low_supply
-	$(SIM_CROSSING) --corner ss_cold --at vdd=3.6 --at vddd=1.32 --out build/crossings/ss_cold_high_supply
-	$(SIM_CROSSING) --corner ss_passives_bcs --out build/crossings/ss_passives_bcs
-	$(SIM_CROSSING) --corner ff_passives_wcs --out build/crossings/ff_passives_wcs
+	$(SIM_CROSSING) $(BLOCK_BENCHES) --corner ff_hot --at vdd=3.0 --at vddd=1.08 --out build/crossings/ff_hot_low_supply
+	$(SIM_CROSSING) $(VDD_BENCHES) --corner ff_hot --at vdd=3.0 --out build/crossings/ff_hot_low_vdd
+	$(SIM_CROSSING) $(BLOCK_BENCHES) --corner ss_cold --at vdd=3.6 --at vddd=1.32 --out build/crossings/ss_cold_high_supply
+	$(SIM_CROSSING) $(VDD_BENCHES) --corner ss_cold --at vdd=3.6 --out build/crossings/ss_cold_high_vdd
+	$(SIM_CROSSING) $(BLOCK_BENCHES) $(VDD_BENCHES) --corner ss_passives_bcs --out build/crossings/ss_passives_bcs
+	$(SIM_CROSSING) $(BLOCK_BENCHES) $(VDD_BENCHES) --corner ff_passives_wcs --out build/crossings/ff_passives_wcs
 	signoff sim $(RECORDS) convert --corner ss_cold --at vddd=1.32 --out build/crossings/ss_cold_vddd_high
 	signoff sim $(RECORDS) convert --corner ss_cold --at vdd=3.6 --out build/crossings/ss_cold_vdd_high
 

@@ -75,7 +75,8 @@ Second review
      - major
      - The SHA bench prints the absolute hold gain (``hold_gain``). The model is to take it from the extracted
        SHA at each corner, and judge INL, DNL and missing codes with it.
-     - ``sha`` prints hold_gain at every corner. The model and the extracted SHA are not built yet.
+     - ``sha`` in ``signoff/sha.toml`` prints hold_gain of the extracted SHA at every corner, 0.9984 to 0.9990.
+       The model that takes it is not built yet.
    * - VDD and VDDD always move together in the corners, so a level shifter that just flips at ss_cold with
        VDD 3.0 V sticks at VDD 3.6 V with VDDD 1.08 V.
      - major
@@ -121,8 +122,8 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
        measured.
      - major
      - StrongARM comparators with a clocked tail, input pairs in saturation, charge dummies and the SR latch.
-     - ``comparator`` at every corner with 30 samples (own rows comparator_offset and comparator_kickback, and
-       comparator_decisions), then ``convert``.
+     - ``comparator`` at every corner with 30 samples (own rows comparator_offset, comparator_kickback,
+       comparator_decisions and comparator_excursion), then ``convert``.
    * - Both OTAs sense the output common mode with 260 kOhm resistors, not switched-capacitor CMFB.
      - major
      - Switched-capacitor CMFB in both OTAs, with 100 fF sense and 300 fF refresh capacitors.

@@ -311,3 +311,20 @@ Planted phic fault missed with the drawn SHA
 - **Fix.** The patch swaps phic and phic_b on the bottom-plate switches in layout/sha.py as well, and the fault
   rebuilds the layout. The hold error then read 14.1 to 21.9 mV at the five corners.
 - **Rerun.** ``signoff run signoff/adc.toml --only faults``
+
+Conversion after an overload
+----------------------------
+
+- **Failed.** ``make sweep`` at tt converted sixteen of its eighteen inputs within 0.539 LSB. The conversion after
+  each overload was wrong. 0.0977 V after +1.3 V gave 692 against 562, and 0.8487 V after -1.3 V gave 512 against
+  946. The circuit before the StrongARM, the switched-capacitor CMFB and the drawn SHA converted both.
+- **Cause, as far as found.** A rerun of the +1.3 V transient that saved every node showed the residue growing
+  each cycle of the overload conversion. By c11 the SHA held 2.49 V differential, with its outputs near 2.85 V
+  and 0.35 V, and the MDAC gave 3.28 V, with its output common mode down to 0.94 V in phi1. In c0 of the next
+  conversion the SHA output was still 0.78 V differential at the end of its unity-gain phase, so the bottom plates
+  stored a transient in place of the offset, and the SHA then held 0.029 V for 0.098 V in. The SHA OTA does not
+  come back from that saturation within one sampling phase. Which of the three changes made the recovery slower
+  is not shown yet.
+- **Fix.** None yet. It stands on ``signoff/pending`` as sweep.
+- **Rerun.** ``make sweep``. The failing transient is part2 of that run. Save every node from 11.9 us to see c0 of
+  the conversion after +1.3 V.

@@ -68,7 +68,8 @@ Second review
      - major
      - The ripple run uses 1.0278 MHz, which steps the phase between conversions and covers a full beat in
        nine conversions. It records the spread and the shift from the ripple-free codes.
-     - The ripple make target is not built yet.
+     - ``make ripple`` at tt, nine conversions of 0.3017 V with 100 mV of 1.0278 MHz on VDD, gave 666 each time,
+       the same as the three ripple-free conversions of ``make ripple``. Spread and shift are 0 LSB.
    * - Layout coupling between the SHA outputs and the OTA inputs lowers the hold gain to about 0.995. The
        SHA row removes a fitted gain, and the model is characterised from the schematic, so INL, DNL and
        missing codes pass while codes go missing at +-Vref/4.
@@ -83,8 +84,8 @@ Second review
      - The CLK, SAMPLE and LAST shifter's pull-downs are sized for a 3:1 margin at ss, -40 C, 3.6 V and
        1.08 V. Both shifters are run at all four pairings of the supply limits at every corner.
      - ``levels`` (rows level_up_crossings and level_down_crossings). ``convert`` at ss_cold with VDD 3.6 V and
-       VDDD 1.08 V, run once outside CI, gave all nine codes with 0 LSB error. The opposite pairing is not run
-       yet.
+       VDDD 1.08 V and with VDD 3.0 V and VDDD 1.32 V (``make crossings``, ``doc/crossings.rst``) gave all nine
+       codes within 0.232 LSB.
 
 Review of the first cut
 -----------------------
@@ -105,9 +106,9 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
      - critical
      - A delay line of rppd into cap_cmim stages squared by inverters, the level shifter's inner nodes held
        within the rails, and reltol 1e-4 in the conversion deck.
-     - ``convert`` at all five corners. ``clockgen`` prints max_excursion_mv (own row clock_excursion). The
-       input sweep with overload (``make sweep``) converted all eighteen inputs on the circuit before the
-       StrongARM, the switched-capacitor CMFB and the drawn SHA, and is not run on this circuit yet.
+     - ``convert`` at all five corners. ``clockgen`` prints max_excursion_mv (own row clock_excursion), and
+       ``comparator`` its own (row comparator_excursion). The input sweep with overload (``make sweep``)
+       converted without a stop, but the conversion after each overload was wrong (pending row sweep).
    * - The clock-gap figure leaves out phic falling before phi2s and phi2f fall, and ff at 3.6 V and -40 C gives
        the shortest gaps.
      - major

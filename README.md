@@ -59,11 +59,31 @@ does; its time is below.
 
 ### Records outside CI
 
-- `make sweep` converted all eighteen inputs at tt, with +1.3 V and -1.3 V each followed by a normal input, on the
-  circuit before the StrongARM, the switched-capacitor CMFB and the drawn SHA. Seventeen codes equalled their
-  ideal values and 0.8487 V gave 945 against 946 (0.534 LSB). No conversion stopped. It is not run on this circuit
-  yet.
-- `make ripple` and `make crossings` are not run yet. All three stand on `signoff/pending`.
+These ran once on the committed circuit, with the extracted SHA, outside CI.
+
+`make sweep` converted eighteen DC inputs at tt in six transients of three, with +1.3 V and -1.3 V each followed by
+a normal input. No transient stopped. Sixteen codes lie within 0.539 LSB of their inputs. The conversion after
+each overload is wrong, which stands on `signoff/pending` (see `doc/failures.rst`).
+
+| Input V | Code | Ideal | Input V | Code | Ideal |
+|---|---|---|---|---|---|
+| -0.9501 | 26 | 25 | 0.2479 | 639 | 638 |
+| -0.8003 | 102 | 102 | 0.3981 | 715 | 715 |
+| -0.6507 | 179 | 178 | 0.5483 | 792 | 792 |
+| -0.5011 | 255 | 255 | 0.6985 | 869 | 869 |
+| -0.3513 | 332 | 332 | -1.3 | 0 | 0 |
+| -0.2017 | 408 | 408 | 0.8487, after -1.3 | **512** | 946 |
+| -0.0519 | 485 | 485 | 0.9689 | 1007 | 1008 |
+| 1.3 | 1023 | 1023 | 0.0013 | 512 | 512 |
+| 0.0977, after +1.3 | **692** | 562 | -0.9991 | 1 | 0 |
+
+`make ripple` put 100 mV of 1.0278 MHz on VDD through nine conversions of 0.3017 V at tt. Every code was 666, the
+code of the three ripple-free conversions, so the spread and the shift are 0 LSB.
+
+`make crossings` ran each block's shortest bench at ff with VDD 3.0 V at 125 C, at ss with VDD 3.6 V at -40 C,
+and with the passives at the opposite corner to the transistors, and two whole conversions at ss and -40 C with
+VDD and VDDD at opposite limits. Every row was met at every point, and both conversions gave 0.232 LSB.
+`doc/crossings.rst` has the table.
 
 ## Use
 
@@ -93,7 +113,7 @@ and `make crossings` run records outside CI from `tb/records.toml`.
 | `cyclic/` | Python: gm/ID tables, the conversion run, bench figures and their measurement functions |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `layout/` | `sha.py`, the gdstk script of the drawn SHA core, with its PCell generator and picture script |
-| `doc/` | datasheet, design review table, design failure notes, layout picture |
+| `doc/` | datasheet, design review table, design failure notes, crossing table, layout picture |
 | `tests/` | pytest tests of the measurement code |
 
 ## Simulation settings

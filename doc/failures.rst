@@ -322,9 +322,12 @@ Conversion after an overload
   each cycle of the overload conversion. By c11 the SHA held 2.49 V differential, with its outputs near 2.85 V
   and 0.35 V, and the MDAC gave 3.28 V, with its output common mode down to 0.94 V in phi1. In c0 of the next
   conversion the SHA output was still 0.78 V differential at the end of its unity-gain phase, so the bottom plates
-  stored a transient in place of the offset, and the SHA then held 0.029 V for 0.098 V in. The SHA OTA does not
-  come back from that saturation within one sampling phase. Which of the three changes made the recovery slower
-  is not shown yet.
-- **Fix.** None yet. It stands on ``signoff/pending`` as sweep.
+  stored a transient in place of the offset, and the SHA then held 0.029 V for 0.098 V in. In that unity-gain
+  phase the OTA's input pair stayed fully steered. fn sat at the tail, 0.70 V, and fp at 2.93 V, so the fold
+  node that takes the whole 30 uA tail and its share of the CMFB current had collapsed, and the outputs closed at
+  about 5 V/us against the 23 V/us that the tail and the Miller capacitor give. Even at 23 V/us, 2.7 V takes
+  most of the phase. Which of the three changes made the recovery slower is not shown yet.
+- **Fix.** None yet. It stands on ``signoff/pending`` as sweep. Two ways out are a fold current above the tail
+  and CMFB currents together, and a SHA that leaves its hold for a park before c0 samples.
 - **Rerun.** ``make sweep``. The failing transient is part2 of that run. Save every node from 11.9 us to see c0 of
   the conversion after +1.3 V.

@@ -22,39 +22,38 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Each figure below
 comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, or, where the last
-column says .ci/run, from the clean-clone `.ci/run` of the committed circuit, on the circuit named there. "Drawn SHA" means the committed circuit with the extracted SHA. "Schematic SHA, 4 kOhm" means
-the same circuit before the SHA OTA's nulling resistor went from 4 kOhm to 5.5 kOhm, with the SHA as a schematic.
+column says .ci/run, from the clean-clone `.ci/run` of the committed circuit, on the circuit named there. "Drawn SHA" means the committed circuit with the extracted SHA.
 No figure comes from the model, which is not built yet. The worst column is the worst of the five locked corners.
 
 | Row | Limit | tt | Worst (corner) | Bench, source |
 |---|---|---|---|---|
-| SHA hold error, fitted gain removed | 0.5 mV | 0.244 mV | 0.449 mV (ss_hot) | sha.toml sha, drawn SHA |
-| SHA hold error with phic tied low (recorded) | none | 0.114 mV | 0.283 mV (ss_hot) | sha.toml sha, drawn SHA |
-| SHA absolute hold gain (recorded) | none | 0.9988 | 0.9984 (ss_hot) | sha.toml sha, drawn SHA |
+| SHA hold error, fitted gain removed | 0.5 mV | 0.244 mV | 0.449 mV (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
+| SHA hold error with phic tied low (recorded) | none | 0.114 mV | 0.283 mV (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
+| SHA absolute hold gain (recorded) | none | 0.9988 | 0.9984 (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
 | MDAC residue error, SHA sampling the residue | 0.5 mV | 0.135 mV | 0.144 mV (ff_hot) | mdac, drawn SHA, .ci/run |
-| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -6.44 LSB | tt only | offset, drawn SHA, .ci/run |
+| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -6.44 LSB | tt only, as the lock sets it | offset, drawn SHA, .ci/run |
 | Input-referred noise, estimate | 400 uV | 321 uV | 361 uV (ff_hot) | noise, schematic OTAs, .ci/run |
-| Power while converting | 4 mW (2 mW stretch) | 1.44 mW | tt only | convert, drawn SHA |
-| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 1.232 LSB (ss_hot, -0.9985 V gave 2). ff_cold stopped, pending | convert, drawn SHA, .ci/run |
-| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 82.4 deg | 71.3 deg (ff_hot) | stability, schematic OTA with the drawn output load |
-| SHA OTA phase margin, common mode | 45 deg | 83.2 deg | 79.4 deg (ff_hot) | stability, as above |
-| MDAC OTA phase margin, differential | 60 deg | 81.2 deg | 75.9 deg (ff_hot) | stability, schematic |
-| MDAC OTA phase margin, common mode | 45 deg | 77.5 deg | 74.9 deg (ff_hot) | stability, schematic |
-| Start-up to settled bias and common modes | 10 us | 1.68 us | 1.68 us (tt, ss_cold; others not run) | startup, schematic SHA, 4 kOhm |
-| Least non-overlap gap of the clock generator | 2 ns | 3.42 ns | 2.70 ns (ff_cold) | clockgen, schematic |
-| Largest clock generator node beyond a rail | 300 mV | 117 mV | 158 mV (ss_cold) | clockgen, schematic |
-| Comparator resolution at 1 mV overdrive | 6 ns | 1.64 ns | 2.47 ns (ss_hot) | comparator, schematic |
-| Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | comparator, schematic |
-| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -43.0 to 45.4 mV | 49.2 mV (ff_hot) | comparator, schematic |
-| Comparator kickback on the SHA output | 25 mV | 7.1 mV | 9.6 mV (ff_hot) | comparator, schematic |
-| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic |
-| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic |
+| Power while converting | 4 mW (2 mW stretch) | 1.44 mW | tt only, as the specification states it | convert, drawn SHA, .ci/run. A single-bench run at ff_cold gave 1.60 mW |
+| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 1.232 LSB (ss_hot, -0.9985 V gave 2) | convert, drawn SHA, .ci/run |
+| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 82.4 deg | 71.3 deg (ff_hot) | stability, schematic OTA with the drawn output load, .ci/run |
+| SHA OTA phase margin, common mode | 45 deg | 83.2 deg | 79.4 deg (ff_hot) | stability, as above, .ci/run |
+| MDAC OTA phase margin, differential | 60 deg | 81.2 deg | 75.9 deg (ff_hot) | stability, schematic, .ci/run |
+| MDAC OTA phase margin, common mode | 45 deg | 77.5 deg | 74.9 deg (ff_hot) | stability, schematic, .ci/run |
+| Start-up to settled bias and common modes | 10 us | 1.68 us | 2.01 us (ss_hot) | startup, drawn SHA, .ci/run |
+| Least non-overlap gap of the clock generator | 2 ns | 3.42 ns | 2.70 ns (ff_cold) | clockgen, schematic, .ci/run |
+| Largest clock generator node beyond a rail | 300 mV | 117 mV | 158 mV (ss_cold) | clockgen, schematic, .ci/run |
+| Comparator resolution at 1 mV overdrive | 6 ns | 1.63 ns | 2.52 ns (ss_hot) | comparator, schematic, .ci/run |
+| Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | comparator, schematic, .ci/run |
+| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -36.3 to 38.2 mV | 42.4 mV (ff_hot) | comparator, schematic, .ci/run |
+| Largest inner comparator node beyond a rail (own row) | 300 mV | 226 mV | 260 mV (ff_cold) | comparator, schematic, .ci/run |
+| Comparator kickback on the SHA output | 25 mV | 8.4 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
+| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
+| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
 | INL, DNL, missing codes, SNDR, model agreement | specification | not built | not built | model |
 | Sequencer bench, reset test, flow slack and violations | specification | not built | not built | logic, flow |
 
 The drawn SHA measures 548 by 145 um (79,226 um2) with its dummy ring, from `signoff run signoff/sha.toml`
-on the 4 kOhm layout, which also gave zero DRC errors and an LVS match. The 5.5 kOhm resistor adds 5.7 um of rppd
-a side. The full `signoff run` of both configurations at all five corners, mismatch included, is what `.ci/run`
+in the clean-clone `.ci/run`, which also gave zero DRC errors and an LVS match. The full `signoff run` of both configurations at all five corners, mismatch included, is what `.ci/run`
 does; its time is below.
 
 ### Records outside CI
@@ -130,10 +129,9 @@ and `make crossings` run records outside CI from `tb/records.toml`.
 The nine conversions run as three transients of three, side by side, each with a 4 us reset and a warm-up
 conversion, and with reltol 1e-4. With the extracted SHA one conversion run at tt took 18 min, each transient
 on one core, with about seven other runs on the 8 cores. With the schematic SHA it took 9.5 min on an idle
-machine. The extracted SHA also brings the offset bench to about 3 min of one core a sample, so its 150 samples
-are the largest part of `.ci/run`.
+machine. The extracted SHA also brings the offset bench to about 3 min of one core a sample.
 
-`make test` runs both sign-offs side by side. On a clean clone, with an empty HOME, `signoff run signoff/sha.toml`
-ended `SIGNOFF PASS` after about 20 min, alongside the converter's run.
-The converter's spec stage took 5586 s in that run and ended with the ff_cold conversion stop and three
-start-up time-outs (see `doc/failures.rst`), so that `.ci/run` was not green and its whole time is not recorded.
+`make test` runs both sign-offs side by side. The clean-clone `.ci/run` of commit 0533723, with an empty HOME, took
+94 min 27 s on the 8 cores (696 min of CPU). `signoff run signoff/sha.toml` ended `SIGNOFF PASS`, and the
+converter's run ended `SIGNOFF OPEN`, with only the parts of `signoff/pending` left. Its spec stage took 5119 s
+and its fault run 537 s. The 30 minute aim is not met, which stands on `signoff/pending` as ci-time.

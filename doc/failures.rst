@@ -329,5 +329,9 @@ Conversion after an overload
   most of the phase. Which of the three changes made the recovery slower is not shown yet.
 - **Fix.** None yet. It stands on ``signoff/pending`` as sweep. Two ways out are a fold current above the tail
   and CMFB currents together, and a SHA that leaves its hold for a park before c0 samples.
+- **Trial.** On the failing transient, with fingers of the SHA's extracted tail device commented out, five of six
+  fingers (25 uA) gave 543 against 562 for 0.0977 V after +1.3 V, where six gave 692. Four of six (20 uA) gave
+  511 for every input of the run, so the OTA no longer worked there. The fold ratio helps but does not recover the
+  conversion alone.
 - **Rerun.** ``make sweep``. The failing transient is part2 of that run. Save every node from 11.9 us to see c0 of
   the conversion after +1.3 V.

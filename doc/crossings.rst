@@ -3,8 +3,8 @@ Crossings
 
 The five locked corners move process, supply and temperature together. ``make crossings`` runs each block's
 shortest bench at the points that the specification's ranges allow and the corners leave out, once, outside CI.
-Every figure below comes from that run on the committed circuit, with the SHA extracted from ``layout/sha.py``
-and the other blocks as schematics. The stability bench is the schematic OTA with the drawn output load. The
+Every figure below comes from the target's commands, each run once by hand with ``-j 1`` on the committed
+circuit of 06d9d08, with the SHA extracted from ``layout/sha.py`` and the other blocks as schematics. The stability bench is the schematic OTA with the drawn output load. The
 runs were nominal, with no mismatch samples.
 
 The points are these.

@@ -319,8 +319,9 @@ Conversion after an overload
   each overload was wrong. 0.0977 V after +1.3 V gave 692 against 562, and 0.8487 V after -1.3 V gave 512 against
   946. The circuit before the StrongARM, the switched-capacitor CMFB and the drawn SHA converted both.
 - **Cause, as far as found.** A rerun of the +1.3 V transient that saved every node showed the residue growing
-  each cycle of the overload conversion. By c11 the SHA held 2.49 V differential, with its outputs near 2.85 V
-  and 0.35 V, and the MDAC gave 3.28 V, with its output common mode down to 0.94 V in phi1. In c0 of the next
+  each cycle of the overload conversion. In phi1 of the next c0 the SHA still held 2.49 V differential, with its
+  outputs near 2.85 V and 0.35 V, and the MDAC output common mode was down to 0.94 V. The MDAC gave up to
+  3.28 V differential. In c0 of the next
   conversion the SHA output was still 0.78 V differential at the end of its unity-gain phase, so the bottom plates
   stored a transient in place of the offset, and the SHA then held 0.029 V for 0.098 V in. In that unity-gain
   phase the OTA's input pair stayed fully steered. fn sat at the tail, 0.70 V, and fp at 2.93 V, so the fold
@@ -331,7 +332,7 @@ Conversion after an overload
   and CMFB currents together, and a SHA that leaves its hold for a park before c0 samples.
 - **Trial.** On the failing transient, with fingers of the SHA's extracted tail device commented out, five of six
   fingers (25 uA) gave 543 against 562 for 0.0977 V after +1.3 V, where six gave 692. Four of six (20 uA) gave
-  511 for every input of the run, so the OTA no longer worked there. The fold ratio helps but does not recover the
+  511 for every input of the run, so the converter did not work with it. The fold ratio helps but does not recover the
   conversion alone.
 - **Rerun.** ``make sweep``. The failing transient is part2 of that run. Save every node from 11.9 us to see c0 of
   the conversion after +1.3 V.

@@ -72,8 +72,8 @@ xir_n reset op vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 xir_p reset op vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SR LATCH
-* Cross-coupled inverters that set and reset pull down. A stacked NOR left its inner node floating through a
-* decision and the gate charge lifted it 0.36 V above VDD at ff_cold.
+* Cross-coupled inverters that set and reset pull down. The inner node of a stacked NOR's pmos pair reached
+* 0.36 V above VDD at ff_cold.
 xlq_s hq reset vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; several times the keeper pmos
 xlq_n hq hqb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlq_p hq hqb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

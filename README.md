@@ -58,7 +58,7 @@ does; its time is below.
 
 ### Records outside CI
 
-These ran once on the committed circuit, with the extracted SHA, outside CI.
+These ran once outside CI, each make target's commands on the circuit of 06d9d08 with the extracted SHA.
 
 `make sweep` converted eighteen DC inputs at tt in six transients of three, with +1.3 V and -1.3 V each followed by
 a normal input. No transient stopped. Sixteen codes lie within 0.539 LSB of their inputs. The conversion after

@@ -12,10 +12,9 @@ from cyclic import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 3e6
-RESET_END = 4e-6 + PERIOD / 4          # longer than the slowest start-up, 1.5 us after the 1 us ramp
-FIRST_START = math.ceil(RESET_END / PERIOD)   # the first clock rise after reset, which starts the warm-up conversion
-PER_RUN = 3                            # measured conversions in one transient
-CONVERSIONS = PER_RUN + 1              # with the warm-up conversion
+RESET_END = 10 * PERIOD + PERIOD / 4   # 0.4 us longer than the slowest start-up, 2.01 us after the 1 us ramp
+FIRST_START = math.ceil(RESET_END / PERIOD)   # the first clock rise after reset, which starts the first conversion
+CONVERSIONS = 3                        # conversions in one transient
 INPUTS = [0.0, 0.5, -0.5, 0.2515, -0.2515, 0.9985, -0.9985, 0.1237, -0.7771]
 COMMON_MODE = 1.65
 BITS = [f"code{bit}" for bit in range(9, -1, -1)]
@@ -64,15 +63,16 @@ def supply(vdd, ripple, group=0):
     if not ripple:
         return f"vvdd vdd 0 {ramp}"
     amplitude, frequency = ripple
-    phase = 360 * ((frequency * group * PER_RUN * 12 * PERIOD) % 1)
+    phase = 360 * ((frequency * group * CONVERSIONS * 12 * PERIOD) % 1)
     return f"vvdd vdd_steady 0 {ramp}\nvripple vdd vdd_steady sin(0 {amplitude} {frequency} 0 0 {phase:.3f})"
 
 
 def deck(header, netlist, vdd, vddd, inputs, program, ripple=None, group=0):
-    """One transient: reset, a warm-up conversion of the first input, then one conversion of each input."""
-    conversions = len(inputs) + 1
+    """One transient: reset, then one conversion of each input. The SHA tracks the pins through the reset, so the
+    first conversion needs no warm-up."""
+    conversions = len(inputs)
     stop = read_time(conversions - 1) + PERIOD
-    steps = input_steps([inputs[0]] + list(inputs))
+    steps = input_steps(list(inputs))
     measures = []
     for index in range(conversions):
         at = read_time(index)
@@ -167,10 +167,10 @@ def read_power(path):
 
 
 def groups(inputs):
-    """The inputs in runs of PER_RUN, in order."""
+    """The inputs in runs of CONVERSIONS, in order."""
     if not inputs:
         raise ConvertError("no inputs to convert")
-    return [list(inputs[k:k + PER_RUN]) for k in range(0, len(inputs), PER_RUN)]
+    return [list(inputs[k:k + CONVERSIONS]) for k in range(0, len(inputs), CONVERSIONS)]
 
 
 def check_setup(environment):
@@ -207,9 +207,9 @@ def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None):
             output = (part / "convert.log").read_text(errors="replace")
             if process.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output):
                 raise ConvertError(f"ngspice failed (exit {process.returncode}); see {part / 'convert.log'}")
-            found += codes(read_measures(output), vddd, len(group) + 1)[1:]
+            found += codes(read_measures(output), vddd, len(group))
             times, power = read_power(part / "power.txt")
-            energy.append(measure.average_power(times, power, conversion_start(1), conversion_start(len(group) + 1)) * len(group))
+            energy.append(measure.average_power(times, power, conversion_start(0), conversion_start(len(group))) * len(group))
     finally:
         # A failed group stops the others, which would only spend the cores.
         for part, group, log, process in runs:

@@ -139,12 +139,36 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
      - ``mdac`` at every corner (row mdac_residue_error).
    * - The whole CI took 36 minutes against a 30 minute aim, before the fifth corner and the drawn SHA.
      - minor
-     - The nine conversions run as three transients of three, side by side, each with a 4 us reset and a
-       warm-up conversion.
-     - Not met yet (pending row ci-time). With the extracted SHA a conversion transient takes 18 min of one
-       core at tt under load, and the offset bench about 3 min a sample. The README gives the ``.ci/run`` time.
+     - The nine conversions run as three transients of three, side by side, each with a reset 0.4 us longer
+       than the slowest start-up and no warm-up conversion. The startup and offset decks take the conversion
+       bench's 5 ns step limit.
+     - Not met yet (pending row ci-time, three attempts in ``doc/failures.rst``). The README gives the
+       ``.ci/run`` time.
    * - With phic the SHA's hold error is 0.120 mV at tt against 0.038 mV with phic tied low, and nothing says
        what the technique buys at this OTA gain.
      - minor
      - The datasheet sets both modes side by side at every corner, with their offsets under the same seeds.
      - ``sha`` prints both hold errors at every corner. The datasheet part is not built yet.
+
+Changes after the reviews
+-------------------------
+
+This change to the plan came from a failing run outside CI, not from a reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After an input beyond full scale the residue grows to the rails, and the SHA still holds 2.49 V in c0 of
+       the next conversion. Its OTA does not leave the rail within the unity-gain phase, so 0.0977 V after
+       +1.3 V converted to 692 against 562.
+     - major
+     - SAMPLE is high in every clock whose residue is not used (c10, c11, c0, idle and reset), so the SHA
+       tracks the pins for two clocks before the sample of c0.
+     - ``make sweep`` (README), with +1.3 V and -1.3 V each followed by a normal input, and ``convert`` at
+       every corner.
+

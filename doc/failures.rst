@@ -328,11 +328,37 @@ Conversion after an overload
   node that takes the whole 30 uA tail and its share of the CMFB current had collapsed, and the outputs closed at
   about 5 V/us against the 23 V/us that the tail and the Miller capacitor give. Even at 23 V/us, 2.7 V takes
   most of the phase. Which of the three changes made the recovery slower is not shown yet.
-- **Fix.** None yet. It stands on ``signoff/pending`` as sweep. Two ways out are a fold current above the tail
-  and CMFB currents together, and a SHA that leaves its hold for a park before c0 samples.
+- **Fix.** The sequencer raises SAMPLE in every clock whose residue is not used, so the SHA tracks the pins
+  in c10, c11 and c0, and while the converter is idle or held in reset. After an overload the SHA leaves the rail
+  in c10 and holds an input-sized level in c11 and c0 before the sample of c0. The clock of the sample and its
+  phases are unchanged. ``make sweep`` then gave 561 against 562 after +1.3 V and 946 against 946 after -1.3 V,
+  and all eighteen inputs within 0.539 LSB. The tail trial below came before this fix.
 - **Trial.** On the failing transient, with fingers of the SHA's extracted tail device commented out, five of six
   fingers (25 uA) gave 543 against 562 for 0.0977 V after +1.3 V, where six gave 692. Four of six (20 uA) gave
   511 for every input of the run, so the converter did not work with it. The fold ratio helps but does not recover the
   conversion alone.
 - **Rerun.** ``make sweep``. The failing transient is part2 of that run. Save every node from 11.9 us to see c0 of
   the conversion after +1.3 V.
+
+Conversion run slower than its aim
+----------------------------------
+
+- **Failed.** A conversion transient took 18 min of one core at tt against the 12 min aim, and the clean-clone
+  ``.ci/run`` took 94 min against 30 min.
+- **Attempt 1.** ``reltol=1e-3`` in the conversion deck, on part0 of ``signoff sim signoff/adc.toml convert
+  --corner tt`` (inputs 0, +0.5 and -0.5 V). The transient took 4 min, but it stopped at 8.5 us with "timestep
+  too small". With ``reltol=3e-4`` the same transient converted all four inputs right, but took 905 s of CPU
+  against about 960 s at 1e-4. The deck keeps 1e-4.
+- **Attempt 2.** The startup and offset decks had no step limit, so ngspice capped the step at their print step
+  of 0.5 and 1 ns. With the conversion bench's 5 ns limit, and the startup run cut from 15 to 8 us, the startup
+  bench at tt took 363 s in place of 878 s and the offset bench 151 s in place of 184 s, both with the same
+  figures to four digits (settle_us 1.6787, offset_lsb 0.0547). At ss_hot the startup bench gave 2.012 us, as
+  before. Run with ``signoff sim signoff/adc.toml startup --corner tt --samples 0 -j 1`` and the offset bench
+  likewise, then the decks by hand with ``ngspice -b``.
+- **Attempt 3.** The conversion transient drops its warm-up conversion, since the SHA now tracks the pins through
+  the reset, and its reset ends 0.4 us after the slowest start-up (3.4 us in place of 4.1 us). Each transient
+  then covers 15.8 us in place of 20.5 us. In the earlier single-corner conversion runs, one at each corner, the
+  warm-up code equalled the first measured code in fourteen of fifteen transients. In the other it was 512
+  against 511 for 0 V, which lies on that transition. With this deck and the new sequencer, ``signoff sim
+  signoff/adc.toml convert --corner C`` gave the same codes as before at all five corners (0.232 LSB, and
+  1.232 LSB at ss_hot).

@@ -28,11 +28,15 @@ module sequencer (
     wire [3:0] next     = (cycle == 4'd11) ? 4'd0 : cycle + 4'd1;
     wire       proceed = running && !(cycle == 4'd11 && !start);
 
+    // The SHA tracks the pins in every clock whose residue is not used (c10, c11, c0 and idle). After an
+    // overload it then recovers from a rail over two clocks before the sample of c0.
+    wire       track   = next == 4'd0 || next >= 4'd10;
+
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             running <= 1'b0;
             cycle   <= 4'd0;
-            sample  <= 1'b0;
+            sample  <= 1'b1;
             last    <= 1'b0;
             done    <= 1'b0;
             code    <= 10'd0;
@@ -40,14 +44,14 @@ module sequencer (
         end else if (!running) begin
             running <= start;
             cycle   <= 4'd0;
-            sample  <= start;
+            sample  <= 1'b1;
             last    <= 1'b0;
             done    <= 1'b0;
             sum     <= 12'sd0;
         end else begin
             running <= proceed;
             cycle   <= next;
-            sample  <= proceed && next == 4'd0;
+            sample  <= track;
             last    <= next == 4'd10;
             done    <= next == 4'd11;
             if (cycle >= 4'd1 && cycle <= 4'd9)

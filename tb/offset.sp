@@ -20,7 +20,8 @@ vinn inn_source 0 1.65
 
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
-tran 1n 3.8u
+* ngspice would cap the step at the print step, so the conversion bench's 5 ns limit is given.
+tran 1n 3.8u 0 5n
 wrdata offset.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 .endc
 .end

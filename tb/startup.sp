@@ -20,7 +20,8 @@ vinn inn_source 0 1.65
 
 .control
 save v(iref_sha) v(iref_mdac) v(hold_p) v(hold_n) v(res_p) v(res_n)
-tran 0.5n 15u
+* ngspice would cap the step at the print step, so the conversion bench's 5 ns limit is given.
+tran 0.5n 8u 0 5n
 wrdata startup.txt v(iref_sha) v(iref_mdac) v(hold_p) v(hold_n) v(res_p) v(res_n)
 .endc
 .end

@@ -36,8 +36,8 @@ def test_codes_refuse_done_held_high():
 
 
 def test_codes_refuse_a_missing_measure():
-    found = _found([5] * 4)
-    del found["c3_code3"]
+    found = _found([5] * 3)
+    del found["c2_code3"]
     with pytest.raises(ConvertError):
         convert.codes(found, 1.2)
 
@@ -61,7 +61,7 @@ def test_reads_fall_in_c11_after_reset():
     assert convert.read_time(0) > convert.RESET_END
     assert convert.conversion_start(0) - PERIOD < convert.RESET_END
     assert convert.read_time(1) - convert.read_time(0) == pytest.approx(12 * PERIOD)
-    assert convert.read_time(convert.CONVERSIONS - 1) + PERIOD == pytest.approx(20.5e-6, abs=0.2e-6)
+    assert convert.read_time(convert.CONVERSIONS - 1) + PERIOD == pytest.approx(15.83e-6, abs=0.05e-6)
 
 
 def test_inputs_run_in_groups_of_three_in_order():
@@ -71,10 +71,10 @@ def test_inputs_run_in_groups_of_three_in_order():
         convert.groups([])
 
 
-def test_deck_converts_the_first_input_twice():
+def test_deck_converts_each_input_once():
     text = convert.deck("header.spice", "cells.spice", 3.3, 1.2, [0.5, -0.5, 0.25], Path("sequencer.vvp"))
-    assert "4 DC conversions" in text
-    assert "c3_code0" in text and "c4_code0" not in text
+    assert "3 DC conversions" in text
+    assert "c2_code0" in text and "c3_code0" not in text
 
 
 def _environment(tmp_path, **changes):

@@ -25,6 +25,8 @@ CODE = floor(512 (1 + Vin / Vref)) with Vin = V(INP) - V(INN) and Vref = VREFP -
 
 - In c0 the SHA samples the pins during phi2. phic ties the hold capacitors' bottom plates to VCM after the OTA
   leaves unity gain, and its fall is the sampling instant, so the stored charge is Ch (Vin - VCM).
+- The SHA also tracks the pins in phi2 of c10 and c11, and while the converter is idle or in reset, since no
+  residue is needed there. After an input beyond full scale this brings the SHA off the rail before c0.
 - In c1 to c9 the SHA holds V(k) in phi1 while the MDAC samples it and both comparators decide at lat. In phi2 the
   MDAC makes V(k+1) = 2 V(k) - d Vref with d from the comparators, and the SHA samples it.
 - In c10 cmp_hi compares V(10) with 0 (LAST selects the mid tap), and in c11 the sequencer registers

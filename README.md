@@ -23,7 +23,7 @@ The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its 
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Each figure below
 comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, or, where the last
 column says .ci/run, from the clean-clone `.ci/run` of the committed circuit, on the circuit named there. "Drawn SHA" means the committed circuit with the extracted SHA.
-No figure comes from the model, which is not built yet. The worst column is the worst of the five locked corners.
+No figure comes from the model yet. The sequencer's bench runs it with ideal parameters, and the bench that characterises it is not built yet. The worst column is the worst of the five locked corners.
 
 | Row | Limit | tt | Worst (corner) | Bench, source |
 |---|---|---|---|---|
@@ -49,8 +49,12 @@ No figure comes from the model, which is not built yet. The worst column is the 
 | Comparator kickback on the SHA output | 25 mV | 8.4 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
 | CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
 | H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
-| INL, DNL, missing codes, SNDR, model agreement | specification | not built | not built | model |
-| Sequencer bench, reset test, flow slack and violations | specification | not built | not built | logic, flow |
+| INL, DNL, missing codes, SNDR, model agreement | specification | not run | not run | model bench, not built yet |
+| Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, `signoff sim` |
+| Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, `signoff sim` |
+| Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 264.04 ns | no corner | flow, routed netlist, `signoff sim` |
+| Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.188 ns | no corner | flow, routed netlist, `signoff sim` |
+| Sequencer detailed-route violations | 0 | 0 | no corner | flow, routed netlist, `signoff sim` |
 
 The drawn SHA measures 548 by 145 um (79,226 um2) with its dummy ring, from `signoff run signoff/sha.toml`
 in the clean-clone `.ci/run`, which also gave zero DRC errors and an LVS match. The full `signoff run` of both configurations at all five corners, mismatch included, is what `.ci/run`
@@ -58,11 +62,12 @@ does; its time is below.
 
 ### Records outside CI
 
-These ran once outside CI, each make target's commands on the circuit of 06d9d08 with the extracted SHA.
+These ran once outside CI with the extracted SHA. `make sweep` ran on the circuit and deck of e3d72d2, the
+others on the circuit of 06d9d08, before the sequencer tracked the pins in unused clocks.
 
 `make sweep` converted eighteen DC inputs at tt in six transients of three, with +1.3 V and -1.3 V each followed by
-a normal input. No transient stopped. Sixteen codes lie within 0.539 LSB of their inputs. The conversion after
-each overload is wrong, which stands on `signoff/pending` (see `doc/failures.rst`).
+a normal input. No transient stopped, and every code lies within 0.539 LSB of its input, the conversions after
+each overload too. On 06d9d08 those two had given 692 and 512 (see `doc/failures.rst`).
 
 | Input V | Code | Ideal | Input V | Code | Ideal |
 |---|---|---|---|---|---|
@@ -71,10 +76,10 @@ each overload is wrong, which stands on `signoff/pending` (see `doc/failures.rst
 | -0.6507 | 179 | 178 | 0.5483 | 792 | 792 |
 | -0.5011 | 255 | 255 | 0.6985 | 869 | 869 |
 | -0.3513 | 332 | 332 | -1.3 | 0 | 0 |
-| -0.2017 | 408 | 408 | 0.8487, after -1.3 | **512** | 946 |
+| -0.2017 | 408 | 408 | 0.8487, after -1.3 | 946 | 946 |
 | -0.0519 | 485 | 485 | 0.9689 | 1007 | 1008 |
 | 1.3 | 1023 | 1023 | 0.0013 | 512 | 512 |
-| 0.0977, after +1.3 | **692** | 562 | -0.9991 | 1 | 0 |
+| 0.0977, after +1.3 | 561 | 562 | -0.9991 | 1 | 0 |
 
 `make ripple` put 100 mV of 1.0278 MHz on VDD through nine conversions of 0.3017 V at tt. Every code was 666, the
 code of the three ripple-free conversions, so the spread and the shift are 0 LSB.
@@ -88,9 +93,9 @@ VDD and VDDD at opposite limits. Every row was met at every point, and both conv
 
 `signoff` is a tool that this project needs: it runs the benches at the five locked corners and holds each
 figure to the specification. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that what
-fails stands on `signoff/pending`. The project also needs ngspice 45 with d_cosim, Icarus Verilog 13 and the IHP
-SG13G2 kit in `$PDK_ROOT` with its KLayout PCells, as this kind of machine has them, and Python 3 with numpy,
-pytest and gdstk.
+fails stands on `signoff/pending`. The project also needs ngspice 45 with d_cosim, Icarus Verilog 13, the IHP
+SG13G2 kit in `$PDK_ROOT` with its KLayout PCells, and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, as this
+kind of machine has them, and Python 3 with numpy, pytest and gdstk.
 
 On a fresh machine:
 
@@ -108,7 +113,9 @@ and `make crossings` run records outside CI from `tb/records.toml`.
 |---|---|
 | `ip/` | one SPICE subcircuit a block; `adc.spice` joins them with the sequencer |
 | `rtl/` | `sequencer.sv` |
-| `tb/` | ngspice benches; `core.inc` is the analog core as the block benches use it |
+| `model/` | `adc_model.sv`, the real-number model around the sequencer |
+| `flow/` | the OpenROAD flow of the sequencer: its script, configuration and constraints |
+| `tb/` | ngspice benches, with `core.inc` the analog core as the block benches use it, and the sequencer's SystemVerilog bench and reset test |
 | `cyclic/` | Python: gm/ID tables, the conversion run, bench figures and their measurement functions |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `layout/` | `sha.py`, the gdstk script of the drawn SHA core, with its PCell generator and picture script |
@@ -126,10 +133,11 @@ and `make crossings` run records outside CI from `tb/records.toml`.
 
 ## CPU time
 
-The nine conversions run as three transients of three, side by side, each with a 4 us reset and a warm-up
-conversion, and with reltol 1e-4. With the extracted SHA one conversion run at tt took 18 min, each transient
-on one core, with about seven other runs on the 8 cores. With the schematic SHA it took 9.5 min on an idle
-machine. The extracted SHA also brings the offset bench to about 3 min of one core a sample.
+The nine conversions run as three transients of three, side by side, with reltol 1e-4. Each transient's reset
+ends 0.4 us after the slowest start-up, and it has no warm-up conversion, since the SHA tracks the pins through the
+reset. The startup and offset decks limit the step to 5 ns, as the conversion deck does. The three attempts at the
+aim so far are in `doc/failures.rst`. In `make sweep` on e3d72d2 each of the six transients took 12.5 to 13 min at
+tt, with one other run beside them on the 8 cores.
 
 `make test` runs both sign-offs side by side. The clean-clone `.ci/run` of commit 0533723, with an empty HOME, took
 94 min 27 s on the 8 cores (696 min of CPU). `signoff run signoff/sha.toml` ended `SIGNOFF PASS`, and the

@@ -4,7 +4,7 @@ RECORDS := tb/records.toml
 CONVERT_LOG := build/signoff/adc.sim.convert/spec/convert/tt/command.log
 TABLE := sed -n '/^ *input V/,/^power_mw/p'
 
-.PHONY: convert test pytest signoff gmid rtl sweep ripple crossings clean
+.PHONY: convert test pytest signoff gmid rtl sweep ripple crossings plots clean
 
 # CONVERTER AT TYPICAL
 convert: layout
@@ -37,6 +37,16 @@ ripple: layout
 	@$(TABLE) build/signoff/records.sim.steady/spec/steady/tt/command.log
 	signoff sim $(RECORDS) ripple --corner tt
 	@$(TABLE) build/signoff/records.sim.ripple/spec/ripple/tt/command.log
+
+# DATASHEET PLOTS
+# The plots need matplotlib, which CI does not install.
+WAVES := build/signoff/records.sim.waves/spec/waves/tt/part0/waves.txt
+MODEL_RUN := build/signoff/adc.sim.model/spec/model/tt
+
+plots: layout
+	signoff sim $(RECORDS) waves --corner tt
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m cyclic.plots $(WAVES) $(MODEL_RUN) doc
 
 # Each block's shortest bench at the points that the ranges allow and the corners leave out, and a whole
 # conversion with VDD and VDDD at opposite limits. The comparator and stability benches have no VDDD.

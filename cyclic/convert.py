@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,9 @@ FIRST_START = math.ceil(RESET_END / PERIOD)   # the first clock rise after reset
 CONVERSIONS = 3                        # conversions in one transient
 INPUTS = [0.0, 0.5, -0.5, 0.2515, -0.2515, 0.9985, -0.9985, 0.1237, -0.7771]
 COMMON_MODE = 1.65
+# Traces for the datasheet plot, by node
+WAVES = {"clk": "clk", "sample": "xdut.xcore.sample_hv", "phi2": "xdut.phi2", "phic": "xdut.phic",
+         "hold_p": "xdut.hold_p", "hold_n": "xdut.hold_n"}
 BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 
 
@@ -67,7 +71,7 @@ def supply(vdd, ripple, group=0):
     return f"vvdd vdd_steady 0 {ramp}\nvripple vdd vdd_steady sin(0 {amplitude} {frequency} 0 0 {phase:.3f})"
 
 
-def deck(header, netlist, vdd, vddd, inputs, program, ripple=None, group=0):
+def deck(header, netlist, vdd, vddd, inputs, program, ripple=None, group=0, waves=False):
     """One transient: reset, then one conversion of each input. The SHA tracks the pins through the reset, so the
     first conversion needs no warm-up."""
     conversions = len(inputs)
@@ -120,14 +124,22 @@ xload_done done 0 cparasitic c=50f
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 xtrtol=7 itl4=100
 {chr(10).join(measures)}
 .control
-save v(done) {' '.join(f'v({name})' for name in BITS)} v(vdd) v(vddd) v(vrefp) v(vrefn) v(vcm) v(ibias) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
+save v(done) {' '.join(f'v({name})' for name in BITS)} v(vdd) v(vddd) v(vrefp) v(vrefn) v(vcm) v(ibias) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm){wave_nodes(waves)}
 tran 5n {stop:.6e}
 let power = -v(vdd)*i(vvdd) - v(vddd)*i(vvddd) - v(vrefp)*i(vvrefp) - v(vrefn)*i(vvrefn) - v(vcm)*i(vvcm) + v(ibias)*(10u - v(ibias)/10meg)
 wrdata power.txt power
-quit
+{waves_line(waves)}quit
 .endc
 .end
 """
+
+
+def wave_nodes(waves):
+    return "".join(f" v({node})" for node in WAVES.values()) if waves else ""
+
+
+def waves_line(waves):
+    return f"wrdata waves.txt{wave_nodes(waves)}\n" if waves else ""
 
 
 # RESULTS
@@ -190,14 +202,14 @@ def check_setup(environment):
             raise ConvertError(f"{path} is missing")
 
 
-def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None):
+def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None, waves=False):
     """Run every group of inputs as its own transient, side by side, one ngspice thread each. Returns the codes in
     the order of the inputs and the mean power over the measured conversions."""
     runs = []
     for index, group in enumerate(groups(inputs)):
         part = folder / f"part{index}"
         part.mkdir(exist_ok=True)
-        (part / "convert.sp").write_text(deck(header, netlist, vdd, vddd, group, program, ripple, index))
+        (part / "convert.sp").write_text(deck(header, netlist, vdd, vddd, group, program, ripple, index, waves and index == 0))
         log = open(part / "convert.log", "w")
         runs.append((part, group, log, subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=part, stdout=log, stderr=subprocess.STDOUT)))
     found, energy = [], []
@@ -223,6 +235,7 @@ def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the whole converter on transistors, DC inputs at one corner")
     parser.add_argument("inputs", nargs="*", type=float, help="differential inputs in V (default: the nine of sign-off)")
+    parser.add_argument("--waves", action="store_true", help="write the clocks and SHA output of the first transient to waves.txt")
     parser.add_argument("--ripple", nargs=2, type=float, metavar=("VOLTS", "HERTZ"), help="sine amplitude and frequency on VDD")
     args = parser.parse_args(argv)
     inputs = args.inputs or INPUTS
@@ -231,18 +244,28 @@ def main(argv=None):
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     program = folder / "sequencer.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl/sequencer.sv")], check=True)
-    found, watts = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vddd, inputs, program,
-                            args.ripple)
-    print(f"{'input V':>9} {'code':>5} {'ideal':>5}")
-    for vin, code in zip(inputs, found):
-        print(f"{vin:9.4f} {code:5d} {measure.ideal_code(vin):5d}")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # The model's characterisation at this corner runs beside the conversion transients.
+    from cyclic import model
+    with ThreadPoolExecutor(1) as pool:
+        characterised = pool.submit(model.characterise, folder / "model", header, netlist, vdd,
+                                    float(os.environ["SIGNOFF_TEMP"]), False)
+        found, watts = simulate(folder, header, netlist, vdd, vddd, inputs, program, args.ripple, args.waves)
+        parameters = characterised.result()
+    expected = model.nominal_codes(folder / "model", parameters, inputs)
+
+    print(f"{'input V':>9} {'code':>5} {'ideal':>5} {'model':>5}")
+    for vin, code, modelled in zip(inputs, found, expected):
+        print(f"{vin:9.4f} {code:5d} {measure.ideal_code(vin):5d} {modelled:5d}")
     print(f"code_error_lsb = {measure.code_error_lsb(inputs, found):.3f}")
+    print(f"model_diff_lsb = {max(abs(int(a) - int(b)) for a, b in zip(found, expected))}")
     print(f"power_mw = {watts * 1e3:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ConvertError, measure.MeasureError, subprocess.CalledProcessError, KeyError, ValueError) as error:
+    except (ConvertError, measure.MeasureError, subprocess.CalledProcessError, KeyError, ValueError, RuntimeError) as error:
         print(f"convert: {error}", file=sys.stderr)
         sys.exit(1)

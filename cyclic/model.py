@@ -1,0 +1,197 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cyclic import benches, convert, linearity, measure
+from cyclic.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["tb/model_bench.sv", "model/adc_model.sv", "rtl/sequencer.sv"]
+
+# MISMATCH FROM THE KIT
+# cap_cmim's area factor has a sigma of 1 % over sqrt(area in um2), 0.0775 % for a 12.9 um unit. Cs and Cf are two
+# units a side, and the two sides average, so Cs/Cf has the unit's sigma over sqrt(2).
+UNIT_SIGMA = 0.01 / 12.9
+RATIO_SIGMA = UNIT_SIGMA / math.sqrt(2)
+# sg13_hv_nmos has 7 mV of threshold sigma over sqrt(W L in um2). Each StrongARM has four 4 um2 input devices.
+COMPARATOR_SIGMA = math.sqrt(4) * 7e-3 / math.sqrt(4)
+DRAWS = 32
+
+# RECORDS
+RAMP_SPAN = 1.03                       # V beyond each end of the range, so both end codes are hit
+SINE_SAMPLES = 4096
+SINE_CYCLES = 2039                     # prime, 124.4 kHz at 250 kS/s
+SINE_AMPLITUDE = 0.99                  # V, just inside full scale
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# CHARACTERISATION
+
+def block_deck(bench, header, netlist):
+    """A block bench from tb/ on the netlist of this run: its includes give way to the header, the netlist and,
+    where the deck uses it, the analog core. Other lines are the bench's own."""
+    lines = (ROOT / "tb" / bench).read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    uses_core = any("core.inc" in line for line in lines)
+    includes = [f".include {header}", f".include {netlist}"] + ([f".include {ROOT / 'tb/core.inc'}"] if uses_core else [])
+    return "\n".join([lines[0]] + includes + body) + "\n"
+
+
+def simulate(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text(errors="replace")
+    if result.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output):
+        raise ModelError(f"ngspice failed (exit {result.returncode}); see {folder / 'run.log'}")
+
+
+def fit_sha(found):
+    """Absolute hold gain and offset of the SHA from its held values against the inputs."""
+    gain, offset = np.polyfit([cycle["input"] for cycle in found], [cycle["held"] for cycle in found], 1)
+    return {"sha_gain": float(gain), "sha_offset": float(offset)}
+
+
+def fit_mdac(found):
+    """Cs/Cf, closed-loop gain error and offset of the MDAC from residue = ((1 + r) V - d r Vref)(1 - e) + c."""
+    rows = np.array([[cycle["held"], -cycle["digit"] * cycle["vref"], 1.0] for cycle in found])
+    residues = np.array([cycle["residue"] for cycle in found])
+    if len({cycle["digit"] for cycle in found}) < 2:
+        raise ModelError("the residues of one digit alone cannot separate gain from the reference step")
+    (gain, step, offset), *_ = np.linalg.lstsq(rows, residues, rcond=None)
+    return {"capacitor_ratio": float(step / (gain - step)), "mdac_error": float(1 - (gain - step)),
+            "mdac_offset": float(offset)}
+
+
+def ota_sha_only():
+    """The schematic ota_sha subcircuit alone, since the netlist holds the SHA flat as drawn."""
+    text = (ROOT / "ip/sha.spice").read_text()
+    start, end = text.index(".subckt ota_sha"), text.index(".ends ota_sha")
+    return text[start:end] + ".ends ota_sha\n"
+
+
+def characterise(folder, header, netlist, vdd, temp, noise=True):
+    """Model parameters at this run's corner from the mdac bench's transient and, if asked, the noise bench's
+    .noise run."""
+    transient = folder / "mdac"
+    simulate(transient, block_deck("mdac.sp", header, netlist))
+    found = benches.cycles(benches.read_traces(transient / "mdac.txt", benches.SIGNALS), 8, 9, vdd, stride=2)
+    parameters = {**fit_sha(found), **fit_mdac(found), "reference": float(np.mean([cycle["vref"] for cycle in found]))}
+    if not noise:
+        return parameters
+
+    noise = folder / "noise"
+    noise.mkdir(parents=True, exist_ok=True)
+    (noise / "ota_sha.spice").write_text(ota_sha_only())
+    deck = block_deck("noise.sp", header, netlist).replace(f".include {netlist}\n", f".include {netlist}\n.include ota_sha.spice\n", 1)
+    simulate(noise, deck)
+    parameters["noise"] = benches.noise_figures(noise, temp)["input_noise_uv"] * 1e-6
+    return parameters
+
+
+# MISMATCH DRAWS
+
+def draws(parameters, count=DRAWS):
+    """The characterised parameters with capacitor and comparator mismatch, one fixed seed a draw."""
+    result = []
+    for seed in range(1, count + 1):
+        random = np.random.default_rng(seed)
+        reference = parameters["reference"]
+        ratio, high, low = random.standard_normal(3) * [RATIO_SIGMA, COMPARATOR_SIGMA, COMPARATOR_SIGMA]
+        # cmp_hi keeps its offset on the mid tap in c10.
+        result.append({**parameters, "seed": seed, "capacitor_ratio": parameters["capacitor_ratio"] * (1 + ratio),
+                       "threshold_high": reference / 4 + high, "threshold_last": high,
+                       "threshold_low": -reference / 4 + low})
+    return result
+
+
+# MODEL RUNS
+
+def compile_model(folder):
+    program = folder / "model_bench.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(ROOT / source) for source in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode:
+        raise ModelError(f"iverilog failed:\n{result.stderr}")
+    return program
+
+
+def run_model(program, folder, parameters, inputs, name):
+    """Codes of the model for each input, converted back to back."""
+    input_path, code_path = folder / f"{name}.inputs", folder / f"{name}.codes"
+    np.savetxt(input_path, np.asarray(inputs, dtype=float), fmt="%.9f")
+    plusargs = [f"+{key}={value:.9g}" for key, value in parameters.items() if key != "seed"]
+    plusargs.append(f"+seed={int(parameters.get('seed', 1))}")
+    result = subprocess.run(["vvp", "-n", str(program), f"+inputs={input_path}", f"+codes={code_path}"] + plusargs,
+                            capture_output=True, text=True, cwd=folder)
+    if result.returncode or f"conversions = {len(inputs)}" not in result.stdout:
+        raise ModelError(f"the model did not convert all {len(inputs)} inputs:\n{result.stdout}{result.stderr}")
+    codes = np.loadtxt(code_path, dtype=int, ndmin=1)
+    if codes.size != len(inputs):
+        raise ModelError(f"{code_path} holds {codes.size} codes for {len(inputs)} inputs")
+    return codes
+
+
+def nominal_codes(folder, parameters, inputs):
+    """Codes of the model with the characterised parameters, nominal thresholds and no noise, since the transistor
+    transient has neither mismatch nor noise."""
+    folder.mkdir(parents=True, exist_ok=True)
+    reference = parameters["reference"]
+    nominal = {**parameters, "noise": 0.0, "threshold_high": reference / 4, "threshold_low": -reference / 4,
+               "threshold_last": 0.0}
+    return run_model(compile_model(folder), folder, nominal, inputs, "nominal")
+
+
+def ramp():
+    """A slow ramp with 20 conversions a code, for 0.05 LSB of resolution."""
+    count = round(2 * RAMP_SPAN / measure.LSB * linearity.HITS_PER_CODE)
+    return np.linspace(-RAMP_SPAN, RAMP_SPAN, count)
+
+
+def sine():
+    return SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_CYCLES * np.arange(SINE_SAMPLES) / SINE_SAMPLES)
+
+
+def figures(program, folder, parameters):
+    """INL, DNL and missing codes without noise, and SNDR with it, each the worst over the mismatch draws."""
+    worst = {"inl_lsb": 0.0, "dnl_lsb": 0.0, "missing_codes": 0, "sndr_db": math.inf}
+    for draw in draws(parameters):
+        dnl, inl, missing = linearity.code_density(run_model(program, folder, {**draw, "noise": 0.0}, ramp(), "ramp"))
+        sndr = linearity.sndr_db(run_model(program, folder, draw, sine(), "sine"), SINE_CYCLES)
+        worst["inl_lsb"] = max(worst["inl_lsb"], float(np.max(np.abs(inl))))
+        worst["dnl_lsb"] = max(worst["dnl_lsb"], float(np.max(np.abs(dnl))))
+        worst["missing_codes"] = max(worst["missing_codes"], missing)
+        worst["sndr_db"] = min(worst["sndr_db"], sndr)
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the real-number model with parameters characterised at one corner")
+    parser.parse_args(argv)
+    convert.check_setup(os.environ)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    parameters = characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                              float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    for key, value in parameters.items():
+        print(f"{key} = {value:.6g}")
+    for key, value in figures(compile_model(folder), folder, parameters).items():
+        print(f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, MeasureError, linearity.LinearityError, convert.ConvertError, subprocess.CalledProcessError,
+            KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

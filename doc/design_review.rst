@@ -22,8 +22,9 @@ First review
      - critical
      - Every edge is timed from a clock edge. SAMPLE and LAST pass through 3.3 V latches that are transparent
        only in phi1. H and L are captured at the rising clock edge from the comparators' SR latches.
-     - ``convert`` at tt, whose nine inputs include +0.5 V and -0.5 V (row conversion_typical). The transient
-       plot of phi2, phic, SAMPLE and the SHA output is not made yet.
+     - ``convert`` at tt, whose nine inputs include +0.5 V and -0.5 V (row conversion_typical), and
+       ``doc/sampling.png`` from ``make plots``, which shows phi2, phic, SAMPLE and the SHA output through c0
+       and c1 with +0.5 V in.
    * - At ss_cold the MDAC's amplify window leaves 102 ns after slewing and switch delay. A 27 MHz loop leaves
        about 1 mV of settling error, so the residue misses 0.5 mV.
      - major
@@ -49,8 +50,8 @@ First review
    * - DONE was high "when CODE changes", so two equal codes in a row give no strobe.
      - minor
      - DONE is high during c11 of every conversion, and CODE is held until the next DONE.
-     - ``convert`` fails a conversion whose DONE is missing or stays high. The sequencer's self-checking bench
-       with two equal codes in a row (row logic_bench) is not run yet.
+     - ``convert`` fails a conversion whose DONE is missing or stays high, and ``logic`` (row logic_bench)
+       counts one DONE for each of two equal codes in a row.
 
 Second review
 -------------
@@ -77,7 +78,8 @@ Second review
      - The SHA bench prints the absolute hold gain (``hold_gain``). The model is to take it from the extracted
        SHA at each corner, and judge INL, DNL and missing codes with it.
      - ``sha`` in ``signoff/sha.toml`` prints hold_gain of the extracted SHA at every corner, 0.9984 to 0.9990.
-       The model that takes it is not built yet.
+       ``model`` fits the SHA's absolute gain from its own run of the mdac bench on the extracted SHA at each
+       corner (0.99847 at ss_hot), and the rows inl, dnl and missing_codes judge the model with it.
    * - VDD and VDDD always move together in the corners, so a level shifter that just flips at ss_cold with
        VDD 3.0 V sticks at VDD 3.6 V with VDDD 1.08 V.
      - major
@@ -148,7 +150,8 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
        what the technique buys at this OTA gain.
      - minor
      - The datasheet sets both modes side by side at every corner, with their offsets under the same seeds.
-     - ``sha`` prints both hold errors at every corner. The datasheet part is not built yet.
+     - ``sha`` prints both hold errors at every corner, and the datasheet sets them side by side. The
+       offsets of both modes under the same 30 seeds are not run yet (``signoff/pending``, sha-modes-offset).
 
 Changes after the reviews
 -------------------------

@@ -23,7 +23,7 @@ The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its 
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Each figure below
 comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, or, where the last
 column says .ci/run, from the clean-clone `.ci/run` of the committed circuit, on the circuit named there. "Drawn SHA" means the committed circuit with the extracted SHA.
-No figure comes from the model yet. The sequencer's bench runs it with ideal parameters, and the bench that characterises it is not built yet. The worst column is the worst of the five locked corners.
+The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters that its bench characterises at the same corner from the mdac bench's transient on the extracted SHA and from the noise bench's `.noise` run. The worst column is the worst of the five locked corners.
 
 | Row | Limit | tt | Worst (corner) | Bench, source |
 |---|---|---|---|---|
@@ -49,7 +49,11 @@ No figure comes from the model yet. The sequencer's bench runs it with ideal par
 | Comparator kickback on the SHA output | 25 mV | 8.4 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
 | CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
 | H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
-| INL, DNL, missing codes, SNDR, model agreement | specification | not run | not run | model bench, not built yet |
+| INL, worst of 32 mismatch draws | 1 LSB | 0.59 LSB | 0.71 LSB (ss_hot) | model with the extracted SHA's gain, `signoff sim` |
+| DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, `signoff sim` |
+| Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, `signoff sim` |
+| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.38 dB (ss_hot), stretch missed at ss_hot and ff_hot | model, as above, `signoff sim` |
+| Model against transistors, nine DC inputs | 1 LSB | 0 LSB | not run yet at the other corners | convert with the model characterised at its corner, `signoff sim` |
 | Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, `signoff sim` |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, `signoff sim` |
 | Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 264.04 ns | no corner | flow, routed netlist, `signoff sim` |
@@ -105,7 +109,8 @@ On a fresh machine:
 | `make test` | runs the pytest tests, draws the SHA core and runs the whole sign-off of both configurations, `signoff/adc.toml` and `signoff/sha.toml` |
 
 `make gmid` rebuilds the gm/ID table in `cyclic/gmid_table.csv` from ngspice sweeps. `make sweep`, `make ripple`
-and `make crossings` run records outside CI from `tb/records.toml`.
+and `make crossings` run records outside CI from `tb/records.toml`. `make plots` writes the datasheet's plots in
+`doc/` from a conversion of +0.5 V and a model run at tt, and needs matplotlib, which CI does not install.
 
 ## Layout of the repository
 

@@ -45,5 +45,12 @@ CODE = floor(512 (1 + Vin / Vref)) with Vin = V(INP) - V(INN) and Vref = VREFP -
 
 ## Results
 
-The table of results, each figure with the run that made it, is in the README. Every figure so far comes from the
-schematic; the model and the extracted SHA core are not built yet.
+The table of results, each figure with the run that made it, is in the README. The transistor figures come from
+the schematics with the extracted SHA core, and INL, DNL, missing codes and SNDR from the real-number model with
+parameters characterised at the same corner.
+
+The plots come from `make plots` at tt:
+
+- `sampling.png`: CLK, SAMPLE, phi2, phic and the SHA output through c0 and c1 of a conversion of +0.5 V, from
+  the transistor run with the extracted SHA.
+- `linearity.png` and `spectrum.png`: DNL, INL and the spectrum of the model's last mismatch draw.

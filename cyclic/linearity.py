@@ -27,9 +27,12 @@ def code_density(codes, bits=BITS):
     DNL is each code's width over the mean inner width, less 1. INL at code k is the sum of DNL up to and including
     k, which is the error of its upper transition with the end points fitted. Returns (dnl, inl, missing)."""
     codes = _codes(codes, bits)
+    # The record's length sets the resolution. A converter that hits fewer inner codes gives large DNL, not an error.
+    if codes.size < HITS_PER_CODE * (2 ** bits - 2):
+        raise LinearityError(f"{codes.size} conversions, fewer than the {HITS_PER_CODE} a code that 0.05 LSB needs")
     inner = np.bincount(codes, minlength=2 ** bits)[1:-1].astype(float)
-    if inner.mean() < HITS_PER_CODE:
-        raise LinearityError(f"{inner.mean():.1f} hits a code, fewer than the {HITS_PER_CODE} that 0.05 LSB needs")
+    if not inner.any():
+        raise LinearityError("no conversion landed on an inner code")
     dnl = inner / inner.mean() - 1
     inl = np.cumsum(dnl)
     return dnl, inl, int(np.count_nonzero(inner == 0))

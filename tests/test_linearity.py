@@ -86,3 +86,9 @@ def test_sndr_refuses_a_wrong_or_short_record():
         linearity.sndr_db(_sine(count=32, cycles=15), 15)
     with pytest.raises(LinearityError):
         linearity.sndr_db(_sine(), 2049)          # above Nyquist
+
+
+def test_a_gain_error_gives_large_inl_not_an_error():
+    transitions = (IDEAL - 512) / 0.75 + 512           # a stage gain of 1.5 in place of 2 spreads the codes out
+    dnl, inl, missing = linearity.code_density(_ramp(transitions))
+    assert np.max(np.abs(inl)) > 10

@@ -362,3 +362,19 @@ Conversion run slower than its aim
   against 511 for 0 V, which lies on that transition. With this deck and the new sequencer, ``signoff sim
   signoff/adc.toml convert --corner C`` gave the same codes as before at all five corners (0.232 LSB, and
   1.232 LSB at ss_hot).
+- **Result.** The clean-clone ``.ci/run`` of a486ba1 took 87 min 11 s, with the model bench, the sequencer's flow
+  and two more faults added. It stays on ``signoff/pending`` as ci-time.
+
+Model bench stopped under the missing-Cs-unit fault
+---------------------------------------------------
+
+- **Failed.** In the clean-clone ``.ci/run`` of a486ba1 the missing_cs_unit fault was not caught. The model bench
+  exited with "19.7 hits a code, fewer than the 20 that 0.05 LSB needs" at every corner, so the inl row gave no
+  value instead of a failing one.
+- **Cause.** The code-density function judged the resolution by the mean count of the inner codes. With a stage
+  gain of 1.5 the ramp's conversions spread over fewer inner codes and more end codes, so a broken converter
+  looked like a short record.
+- **Fix.** The record's own length sets the resolution, 20 conversions for each inner code, and a converter that
+  misses codes gives a large DNL and INL. A test with a stage gain of 1.5 checks it.
+- **Rerun.** ``signoff run signoff/adc.toml --only faults`` on a clean clone.
+

@@ -22,7 +22,9 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Each figure below
 comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, or, where the last
-column says .ci/run, from the clean-clone `.ci/run` of the committed circuit, on the circuit named there. "Drawn SHA" means the committed circuit with the extracted SHA.
+column says .ci/run, from the clean-clone `.ci/run` of a486ba1 with the extracted SHA. That run passed every row
+at every corner and failed only on the planted missing-Cs-unit fault. Under that fault the model bench stopped
+with an error in place of a failing INL, which the commit after it mends (`doc/failures.rst`).
 The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters that its bench characterises at the same corner from the mdac bench's transient on the extracted SHA and from the noise bench's `.noise` run. The worst column is the worst of the five locked corners.
 
 | Row | Limit | tt | Worst (corner) | Bench, source |
@@ -49,16 +51,16 @@ The INL, DNL, missing-code and SNDR rows come from the real-number model (`model
 | Comparator kickback on the SHA output | 25 mV | 8.4 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
 | CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
 | H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
-| INL, worst of 32 mismatch draws | 1 LSB | 0.59 LSB | 0.71 LSB (ss_hot) | model with the extracted SHA's gain, `signoff sim` |
-| DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, `signoff sim` |
-| Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, `signoff sim` |
-| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.38 dB (ss_hot), stretch missed at ss_hot and ff_hot | model, as above, `signoff sim` |
-| Model against transistors, nine DC inputs | 1 LSB | 0 LSB | not run yet at the other corners | convert with the model characterised at its corner, `signoff sim` |
-| Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, `signoff sim` |
-| Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, `signoff sim` |
-| Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 264.04 ns | no corner | flow, routed netlist, `signoff sim` |
-| Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.188 ns | no corner | flow, routed netlist, `signoff sim` |
-| Sequencer detailed-route violations | 0 | 0 | no corner | flow, routed netlist, `signoff sim` |
+| INL, worst of 32 mismatch draws | 1 LSB | 0.59 LSB | 0.71 LSB (ss_hot) | model with the extracted SHA's gain, .ci/run |
+| DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, .ci/run |
+| Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, .ci/run |
+| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.38 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
+| Model against transistors, nine DC inputs | 1 LSB | 0 LSB | 1 LSB (ss_hot) | convert with the model characterised at its corner, .ci/run |
+| Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
+| Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
+| Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 264.04 ns | no corner | flow, routed netlist, .ci/run |
+| Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.188 ns | no corner | flow, routed netlist, .ci/run |
+| Sequencer detailed-route violations | 0 | 0 | no corner | flow, routed netlist, .ci/run |
 
 The drawn SHA measures 548 by 145 um (79,226 um2) with its dummy ring, from `signoff run signoff/sha.toml`
 in the clean-clone `.ci/run`, which also gave zero DRC errors and an LVS match. The full `signoff run` of both configurations at all five corners, mismatch included, is what `.ci/run`
@@ -144,7 +146,9 @@ reset. The startup and offset decks limit the step to 5 ns, as the conversion de
 aim so far are in `doc/failures.rst`. In `make sweep` on e3d72d2 each of the six transients took 12.5 to 13 min at
 tt, with one other run beside them on the 8 cores.
 
-`make test` runs both sign-offs side by side. The clean-clone `.ci/run` of commit 0533723, with an empty HOME, took
-94 min 27 s on the 8 cores (696 min of CPU). `signoff run signoff/sha.toml` ended `SIGNOFF PASS`, and the
-converter's run ended `SIGNOFF OPEN`, with only the parts of `signoff/pending` left. Its spec stage took 5119 s
-and its fault run 537 s. The 30 minute aim is not met, which stands on `signoff/pending` as ci-time.
+`make test` runs both sign-offs side by side. The clean-clone `.ci/run` of a486ba1, with an empty HOME, took
+87 min 11 s on the 8 cores, against 94 min 27 s for 0533723 before the three attempts. Its spec stage took 4010 s
+and its fault run 1212 s. Beside the attempts it also runs the model bench and the model's characterisation in the
+conversion bench at every corner, the sequencer's flow, and three faults in place of one. `signoff run
+signoff/sha.toml` ended `SIGNOFF PASS`. The converter's run ended `SIGNOFF FAIL` on the missing-Cs-unit fault alone.
+The 30 minute aim is not met, which stands on `signoff/pending` as ci-time.

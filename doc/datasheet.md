@@ -5,6 +5,19 @@ The macro is a fully differential 10-bit, 250 kS/s cyclic converter on IHP SG13G
 Consumption" (J. E. Lee and M. K. Song, translated from Korean), keeping its systematic-offset-cancelling
 sample-and-hold (Section III.1) and its gain stage plan (Section III.2).
 
+## Block diagram
+
+```
+ INP/INN --1k-- S_in --+                                  VREFP VCM VREFN
+                       +--> SHA (Ch, ota_sha) --hold--+--> MDAC (Cs, Cf, ota_mdac) --res--+
+       +-- S_fb <------+        ^ phic                +--> cmp_hi <- ladder taps          |
+       |                        |                     +--> cmp_lo <- ladder taps          |
+       +------------------------ res <----------------------------------------------------+
+ CLK -> level_up -> clockgen -> phi1 phi1e lat phi2 phi2e phic park phi2s phi2f (+ complements)
+ cmp_hi/lo -> level_down -> sequencer (1.2 V) -> SAMPLE LAST -> level_up -> latches ; CODE[9:0] DONE
+ IBIAS -> bias -> ota_sha, ota_mdac
+```
+
 ## Ports
 
 | Port | Direction | Level | Use |
@@ -21,6 +34,25 @@ sample-and-hold (Section III.1) and its gain stage plan (Section III.2).
 
 CODE = floor(512 (1 + Vin / Vref)) with Vin = V(INP) - V(INN) and Vref = VREFP - VREFN = 1 V.
 
+## Operating conditions
+
+| Quantity | Range | Note |
+|---|---|---|
+| VDD | 3.0 to 3.6 V | sg13_hv devices throughout the analog core |
+| VDDD | 1.08 to 1.32 V | either supply may sit at either limit |
+| Temperature | -40 to 125 C | |
+| CLK | 3 MHz, 1 ns edges | one conversion every twelve clocks, 250 kS/s |
+| Input source | 1 kOhm a side, 1 ns edges | each pin sees 1 pF a side when the SHA samples |
+| IBIAS | 10 uA | |
+
+| Corner | Devices | VDD, VDDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | typical | 3.3 V, 1.2 V | 27 C | typical |
+| ss_cold | slow | 3.0 V, 1.08 V | -40 C | worst case |
+| ss_hot | slow | 3.0 V, 1.08 V | 125 C | worst case |
+| ff_cold | fast | 3.6 V, 1.32 V | -40 C | best case |
+| ff_hot | fast | 3.6 V, 1.32 V | 125 C | best case |
+
 ## Operation
 
 - In c0 the SHA samples the pins during phi2. phic ties the hold capacitors' bottom plates to VCM after the OTA
@@ -31,6 +63,136 @@ CODE = floor(512 (1 + Vin / Vref)) with Vin = V(INP) - V(INN) and Vref = VREFP -
   MDAC makes V(k+1) = 2 V(k) - d Vref with d from the comparators, and the SHA samples it.
 - In c10 cmp_hi compares V(10) with 0 (LAST selects the mid tap), and in c11 the sequencer registers
   CODE = 511 + sum d(k) 2^(9-k) + b10 and raises DONE.
+
+## Electrical characteristics
+
+Every row of the specification and the project's own rows, with the typical figure, the worst of the five corners
+and the run that made it. ".ci/run" is the clean-clone `.ci/run` of a486ba1, which passed every row and failed
+only on the planted missing-Cs-unit fault (mended in the next commit). Transistor figures come from the schematics
+with the extracted SHA core, and INL, DNL, missing codes and SNDR from the real-number model with parameters
+characterised at the same corner. The README gives the same table.
+
+| Row | Limit | tt | Worst (corner) | Bench, source |
+|---|---|---|---|---|
+| SHA hold error, fitted gain removed | 0.5 mV | 0.244 mV | 0.449 mV (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
+| SHA hold error with phic tied low (recorded) | none | 0.114 mV | 0.283 mV (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
+| SHA absolute hold gain (recorded) | none | 0.9988 | 0.9984 (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
+| MDAC residue error, SHA sampling the residue | 0.5 mV | 0.135 mV | 0.144 mV (ff_hot) | mdac, drawn SHA, .ci/run |
+| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -6.44 LSB | tt only, as the lock sets it | offset, drawn SHA, .ci/run |
+| Input-referred noise, estimate | 400 uV | 321 uV | 361 uV (ff_hot) | noise, schematic OTAs, .ci/run |
+| Power while converting | 4 mW (2 mW stretch) | 1.44 mW | tt only, as the specification states it | convert, drawn SHA, .ci/run. A single-bench run at ff_cold gave 1.60 mW |
+| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 1.232 LSB (ss_hot, -0.9985 V gave 2) | convert, drawn SHA, .ci/run |
+| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 82.4 deg | 71.3 deg (ff_hot) | stability, schematic OTA with the drawn output load, .ci/run |
+| SHA OTA phase margin, common mode | 45 deg | 83.2 deg | 79.4 deg (ff_hot) | stability, as above, .ci/run |
+| MDAC OTA phase margin, differential | 60 deg | 81.2 deg | 75.9 deg (ff_hot) | stability, schematic, .ci/run |
+| MDAC OTA phase margin, common mode | 45 deg | 77.5 deg | 74.9 deg (ff_hot) | stability, schematic, .ci/run |
+| Start-up to settled bias and common modes | 10 us | 1.68 us | 2.01 us (ss_hot) | startup, drawn SHA, .ci/run |
+| Least non-overlap gap of the clock generator | 2 ns | 3.42 ns | 2.70 ns (ff_cold) | clockgen, schematic, .ci/run |
+| Largest clock generator node beyond a rail | 300 mV | 117 mV | 158 mV (ss_cold) | clockgen, schematic, .ci/run |
+| Comparator resolution at 1 mV overdrive | 6 ns | 1.63 ns | 2.52 ns (ss_hot) | comparator, schematic, .ci/run |
+| Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | comparator, schematic, .ci/run |
+| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -36.3 to 38.2 mV | 42.4 mV (ff_hot) | comparator, schematic, .ci/run |
+| Largest inner comparator node beyond a rail (own row) | 300 mV | 226 mV | 260 mV (ff_cold) | comparator, schematic, .ci/run |
+| Comparator kickback on the SHA output | 25 mV | 8.4 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
+| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
+| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
+| INL, worst of 32 mismatch draws | 1 LSB | 0.59 LSB | 0.71 LSB (ss_hot) | model with the extracted SHA's gain, .ci/run |
+| DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, .ci/run |
+| Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, .ci/run |
+| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.38 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
+| Model against transistors, nine DC inputs | 1 LSB | 0 LSB | 1 LSB (ss_hot) | convert with the model characterised at its corner, .ci/run |
+| Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
+| Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
+| Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 264.04 ns | no corner | flow, routed netlist, .ci/run |
+| Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.188 ns | no corner | flow, routed netlist, .ci/run |
+| Sequencer detailed-route violations | 0 | 0 | no corner | flow, routed netlist, .ci/run |
+
+## Offset-cancelling SHA against the conventional mode
+
+The SHA bench runs a second copy of the extracted SHA beside the first, with phic tied low, its own bias and an
+MDAC as its load. That copy is the conventional auto-zeroed SHA. Both hold errors have a gain through the origin
+removed, so each keeps its offset.
+
+| Corner | Hold error with phic | Hold error, phic tied low | Absolute hold gain with phic |
+|---|---|---|---|
+| tt | 0.244 mV | 0.114 mV | 0.99880 |
+| ss_cold | 0.357 mV | 0.144 mV | 0.99886 |
+| ss_hot | 0.449 mV | 0.283 mV | 0.99842 |
+| ff_cold | 0.087 mV | 0.052 mV | 0.99900 |
+| ff_hot | 0.176 mV | 0.123 mV | 0.99888 |
+
+These come from the sha bench of the clean-clone `.ci/run` of a486ba1, on the extracted SHA. The limit of the
+row with phic is 0.5 mV. The conventional figure has no limit.
+
+phic makes the stored charge Ch (Vin - VCM) independent of the OTA's virtual ground and of the charge that the
+auto-zero switches release as they open. With over 100 dB of OTA gain both effects are small, and the conventional
+mode gives the lower hold error at every corner, since it also stores the OTA's own offset on the hold capacitors and
+cancels it, which phic does not. We keep the phic port because it is the technique that the specification names,
+and the offset row carries its offset. The offsets of both modes under the same 30 seeds are not run yet and stand
+on `signoff/pending`.
+
+## Timing
+
+The clock generator makes every edge from the two edges of CLK by delay chains. The table gives each edge at tt
+after the level-shifted CLK edge, from the clockgen bench of the clean-clone `.ci/run` of a486ba1 (schematic).
+The least gap between edges that must not overlap is 3.42 ns at tt and 2.70 ns at ff_cold, against 2 ns.
+
+| After CLK rises | ns | Edge |
+|---|---|---|
+| phi2e falls | 0.45 | the SHA OTA leaves unity gain |
+| phic rises | 3.87 | the SHA bottom plates go to VCM |
+| phic falls | 12.30 | the sampling instant |
+| phi2s, phi2f fall | 15.94 | the SHA top plates leave the pins or the residue |
+| phi2 falls | 18.56 | the MDAC stops amplifying |
+| phi1 rises | 23.64 | the SHA holds, the MDAC tracks it, the comparators reset |
+
+| After CLK falls | ns | Edge |
+|---|---|---|
+| phi1e falls | 0.70 | the MDAC bottom plates leave VCM |
+| lat rises | 4.21 | both comparators decide |
+| phi1 falls | 7.65 | the MDAC top plates leave the SHA output |
+| phi2 rises | 11.58 | the MDAC amplifies |
+| phi2s, phi2f rise | 14.54 | the SHA takes the pins or the residue |
+
+## Sequencer
+
+`rtl/sequencer.sv` counts the twelve clocks of a conversion and adds the redundant digits. It runs on VDDD in
+1.2 V sg13g2_stdcell cells. In the transistor runs Icarus simulates it inside ngspice through d_cosim, with one input
+vector and one output vector, and the kit's own buffer netlists drive the level shifters.
+
+| Bit | Direction | Signal | Use |
+|---|---|---|---|
+| in[4] | in | CLK | flops clock on its rising edge |
+| in[3] | in | RST_N | asynchronous reset, low active |
+| in[2] | in | START | sampled in c11 and while idle |
+| in[1], in[0] | in | H, L | the comparators' SR latches, captured at the rising edge that ends a clock |
+| out[12] | out | SAMPLE | high in c10, c11, c0, while idle and in reset |
+| out[11] | out | LAST | high in c10 |
+| out[10] | out | DONE | high in c11 |
+| out[9:0] | out | CODE | registered at the end of c10, held until the next DONE |
+
+| Clock | SAMPLE | LAST | DONE | Sequencer |
+|---|---|---|---|---|
+| c0 | 1 | 0 | 0 | starts from a sum of 0 |
+| c1 to c9 | 0 | 0 | 0 | adds d(k) 2^(9-k) at the end of the clock |
+| c10 | 1 | 1 | 0 | registers 511 + sum + H as CODE at the end of the clock |
+| c11 | 1 | 0 | 1 | starts c0 if START is high, else goes idle |
+
+The self-checking bench (`tb/logic_bench.sv`, row logic_bench) converts codes across the range, both overloads,
+two equal codes in a row, START held low and raised again, and a reset in the middle of a conversion, through the
+model with ideal parameters. The reset test (`tb/reset_test.sv`, row logic_reset) holds START, H and L unknown and
+counts the outputs still unknown after reset. `flow/sequencer.py` takes the RTL through the kit's stock
+OpenROAD flow at 3 MHz with a 5 % derate at the slow and fast libraries. In the clean-clone `.ci/run` of a486ba1
+the routed sequencer had 279 cells in 3,754 um2 on a 21,003 um2 die, 264.04 ns of setup slack, 0.188 ns of hold
+slack and no detailed-route violation.
+
+## Layout
+
+The SHA core is drawn by `layout/sha.py` from the kit's PCells, one device at a time: ota_sha, the switches and the
+eight 250 fF hold units as a common-centroid array in which both sides share one centroid, ringed by dummy units.
+It measures 548 by 145 um (79,226 um2) with its dummy ring. `signoff run signoff/sha.toml` gives zero DRC errors and
+an LVS match, and every converter bench simulates its Magic extraction with capacitance. The other blocks are not
+drawn yet. `doc/sha_layout.png` shows the core.
 
 ## What changed from the original, and why
 
@@ -43,11 +205,7 @@ CODE = floor(512 (1 + Vin / Vref)) with Vin = V(INP) - V(INN) and Vref = VREFP -
 | Comparators | one per decision level | two StrongARM with SR latches | 1.5-bit redundancy absorbs their offset |
 | Sequencer | logic on the same supply | SystemVerilog on 1.2 V cells, with level shifters | the chip's digital supply and flow |
 
-## Results
-
-The table of results, each figure with the run that made it, is in the README. The transistor figures come from
-the schematics with the extracted SHA core, and INL, DNL, missing codes and SNDR from the real-number model with
-parameters characterised at the same corner.
+## Plots
 
 The plots come from `make plots` at tt:
 

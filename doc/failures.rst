@@ -377,6 +377,7 @@ Model bench stopped under the missing-Cs-unit fault
 - **Fix.** The record's own length sets the resolution, 20 conversions for each inner code, and a converter that
   misses codes gives a large DNL and INL. A test with a stage gain of 1.5 checks it.
 - **Rerun.** ``signoff run signoff/adc.toml --only faults`` on a clean clone of 256fe39. With the patch the model
-  bench gave INL of 48 to 57 LSB at the five corners, against 1 LSB. That run also reruns the clean spec first, and
-  it was stopped before its verdict, so the fault's pass in a whole ``.ci/run`` is not shown yet.
+  bench gave INL of 48 to 57 LSB at the five corners, against 1 LSB. That run reruns the clean spec first, and it
+  hit signoff's 60 minute limit there with no verdict for any fault, so the fault's pass in a whole ``.ci/run`` is
+  not shown yet.
 

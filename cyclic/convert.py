@@ -202,6 +202,10 @@ def check_setup(environment):
             raise ConvertError(f"{path} is missing")
 
 
+def ngspice_failed(returncode, output):
+    return bool(returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output))
+
+
 def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None, waves=False):
     """Run every group of inputs as its own transient, side by side, one ngspice thread each. Returns the codes in
     the order of the inputs and the mean power over the measured conversions."""
@@ -217,7 +221,7 @@ def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None, w
         for part, group, log, process in runs:
             process.wait()
             output = (part / "convert.log").read_text(errors="replace")
-            if process.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output):
+            if ngspice_failed(process.returncode, output):
                 raise ConvertError(f"ngspice failed (exit {process.returncode}); see {part / 'convert.log'}")
             found += codes(read_measures(output), vddd, len(group))
             times, power = read_power(part / "power.txt")

@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -52,7 +51,7 @@ def simulate(folder, deck):
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / "run.log").read_text(errors="replace")
-    if result.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output):
+    if convert.ngspice_failed(result.returncode, output):
         raise ModelError(f"ngspice failed (exit {result.returncode}); see {folder / 'run.log'}")
 
 
@@ -162,17 +161,22 @@ def sine():
     return SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_CYCLES * np.arange(SINE_SAMPLES) / SINE_SAMPLES)
 
 
+def worst_draw(results):
+    """The worst of each figure over the draws: the largest INL, DNL and missing codes, the lowest SNDR."""
+    if not results:
+        raise ModelError("no mismatch draw gave figures")
+    return {"inl_lsb": max(r["inl_lsb"] for r in results), "dnl_lsb": max(r["dnl_lsb"] for r in results),
+            "missing_codes": max(r["missing_codes"] for r in results), "sndr_db": min(r["sndr_db"] for r in results)}
+
+
 def figures(program, folder, parameters):
     """INL, DNL and missing codes without noise, and SNDR with it, each the worst over the mismatch draws."""
-    worst = {"inl_lsb": 0.0, "dnl_lsb": 0.0, "missing_codes": 0, "sndr_db": math.inf}
+    results = []
     for draw in draws(parameters):
         dnl, inl, missing = linearity.code_density(run_model(program, folder, {**draw, "noise": 0.0}, ramp(), "ramp"))
-        sndr = linearity.sndr_db(run_model(program, folder, draw, sine(), "sine"), SINE_CYCLES)
-        worst["inl_lsb"] = max(worst["inl_lsb"], float(np.max(np.abs(inl))))
-        worst["dnl_lsb"] = max(worst["dnl_lsb"], float(np.max(np.abs(dnl))))
-        worst["missing_codes"] = max(worst["missing_codes"], missing)
-        worst["sndr_db"] = min(worst["sndr_db"], sndr)
-    return worst
+        results.append({"inl_lsb": abs(linearity.worst(inl)), "dnl_lsb": abs(linearity.worst(dnl)), "missing_codes": missing,
+                        "sndr_db": linearity.sndr_db(run_model(program, folder, draw, sine(), "sine"), SINE_CYCLES)})
+    return worst_draw(results)
 
 
 def main(argv=None):

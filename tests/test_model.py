@@ -72,3 +72,13 @@ def test_model_run_refuses_a_missing_source(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "SOURCES", ["tb/no_such_bench.sv"])
     with pytest.raises(ModelError):
         model.compile_model(tmp_path)
+
+
+def test_worst_draw_takes_the_worst_of_each_figure_in_both_orders():
+    good = {"inl_lsb": 0.3, "dnl_lsb": 0.6, "missing_codes": 0, "sndr_db": 60.0}
+    bad = {"inl_lsb": 0.7, "dnl_lsb": 0.2, "missing_codes": 2, "sndr_db": 57.0}
+    expected = {"inl_lsb": 0.7, "dnl_lsb": 0.6, "missing_codes": 2, "sndr_db": 57.0}
+    assert model.worst_draw([good, bad]) == expected
+    assert model.worst_draw([bad, good]) == expected
+    with pytest.raises(ModelError):
+        model.worst_draw([])

@@ -207,7 +207,8 @@ drawn yet. `doc/sha_layout.png` shows the core.
 
 ## Plots
 
-The plots come from `make plots` at tt:
+`make plots` writes the plots at tt. The ones committed came from its waves step and, for the model, from the
+same `signoff sim signoff/adc.toml model --corner tt` run into another folder, on the tree before a02667d.
 
 - `sampling.png`: CLK, SAMPLE, phi2, phic and the SHA output through c0 and c1 of a conversion of +0.5 V, from
   the transistor run with the extracted SHA.

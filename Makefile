@@ -4,7 +4,7 @@ RECORDS := tb/records.toml
 CONVERT_LOG := build/signoff/adc.sim.convert/spec/convert/tt/command.log
 TABLE := sed -n '/^ *input V/,/^power_mw/p'
 
-.PHONY: convert test pytest signoff gmid rtl sweep ripple crossings plots clean
+.PHONY: convert test pytest signoff cost gmid rtl sweep ripple crossings plots clean
 
 # CONVERTER AT TYPICAL
 convert: layout
@@ -26,6 +26,11 @@ signoff: layout
 	wait $$sha || status=1; \
 	cat build/sha.signoff.log; \
 	exit $$status
+
+# CPU TIME OF THE LAST SIGN-OFF
+# Each bench's ngspice runs, from the accounting line that every deck prints at its end.
+cost:
+	$(PYTHON) -m cyclic.cost build/signoff/adc build/signoff/sha
 
 # RECORDS OUTSIDE CI
 sweep: layout

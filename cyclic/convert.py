@@ -128,7 +128,8 @@ save v(done) {' '.join(f'v({name})' for name in BITS)} v(vdd) v(vddd) v(vrefp) v
 tran 5n {stop:.6e}
 let power = -v(vdd)*i(vvdd) - v(vddd)*i(vvddd) - v(vrefp)*i(vvrefp) - v(vrefn)*i(vvrefn) - v(vcm)*i(vvcm) + v(ibias)*(10u - v(ibias)/10meg)
 wrdata power.txt power
-{waves_line(waves)}quit
+{waves_line(waves)}shell cat /proc/$$/stat
+quit
 .endc
 .end
 """

@@ -247,5 +247,8 @@ echo "largest excursion at $worst_node"
 meas tran supply_current avg i(vdd) from=344n to=1677.33n
 let power_uw = -supply_current*supply*1e6
 echo "power_uw = $&power_uw"
+* CPU TIME
+* ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.
+shell cat /proc/$$/stat
 .endc
 .end

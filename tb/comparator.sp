@@ -268,5 +268,8 @@ end
 echo "offset_hi_mv = $&offset_hi_mv"
 echo "offset_lo_mv = $&offset_lo_mv"
 echo "offset_mv = $&offset_mv"
+* CPU TIME
+* ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.
+shell cat /proc/$$/stat
 .endc
 .end

@@ -63,5 +63,8 @@ wrdata sha_noise.txt onoise_spectrum
 noise v(mdac_out_p, mdac_out_n) vmdac_drive dec 20 1 10g
 setplot noise3
 wrdata mdac_noise.txt onoise_spectrum
+* CPU TIME
+* ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.
+shell cat /proc/$$/stat
 .endc
 .end

@@ -23,5 +23,8 @@ save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp)
 * ngspice would cap the step at the print step, so the conversion bench's 5 ns limit is given.
 tran 1n 3.8u 0 5n
 wrdata offset.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
+* CPU TIME
+* ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.
+shell cat /proc/$$/stat
 .endc
 .end

@@ -39,5 +39,8 @@ xmdac_conventional vdd 0 iref_mdac_conventional conventional_p conventional_n sp
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n)
 tran 1n 6.1u
 wrdata sha.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n)
+* CPU TIME
+* ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.
+shell cat /proc/$$/stat
 .endc
 .end

@@ -253,5 +253,8 @@ wrdata loop_gains.txt db_sha ph_sha db_sha_cm ph_sha_cm db_unity ph_unity db_uni
 print sha_pm_deg sha_cm_pm_deg mdac_pm_deg mdac_cm_pm_deg
 print sha_hold_pm_deg sha_unity_pm_deg sha_hold_cm_pm_deg sha_unity_cm_pm_deg
 print sha_gain_db mdac_gain_db sha_ugf_mhz sha_unity_ugf_mhz mdac_ugf_mhz
+* CPU TIME
+* ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.
+shell cat /proc/$$/stat
 .endc
 .end

@@ -23,5 +23,8 @@ save v(iref_sha) v(iref_mdac) v(hold_p) v(hold_n) v(res_p) v(res_n)
 * ngspice would cap the step at the print step, so the conversion bench's 5 ns limit is given.
 tran 0.5n 8u 0 5n
 wrdata startup.txt v(iref_sha) v(iref_mdac) v(hold_p) v(hold_n) v(res_p) v(res_n)
+* CPU TIME
+* ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.
+shell cat /proc/$$/stat
 .endc
 .end

@@ -22,6 +22,11 @@ RATIO_SIGMA = UNIT_SIGMA / math.sqrt(2)
 COMPARATOR_SIGMA = math.sqrt(4) * 7e-3 / math.sqrt(4)
 DRAWS = 32
 
+# CHARACTERISATION RUN
+# tb/characterise.sp holds five levels, one every two clocks after eight clocks of start-up.
+CHARACTERISE_FIRST = 8
+CHARACTERISE_LEVELS = 5
+
 # RECORDS
 RAMP_SPAN = 1.03                       # V beyond each end of the range, so both end codes are hit
 SINE_SAMPLES = 4096
@@ -80,11 +85,12 @@ def ota_sha_only():
 
 
 def characterise(folder, header, netlist, vdd, temp, noise=True):
-    """Model parameters at this run's corner from the mdac bench's transient and, if asked, the noise bench's
-    .noise run."""
-    transient = folder / "mdac"
-    simulate(transient, block_deck("mdac.sp", header, netlist))
-    found = benches.cycles(benches.read_traces(transient / "mdac.txt", benches.SIGNALS), 8, 9, vdd, stride=2)
+    """Model parameters at this run's corner from a short transient of held residues and, if asked, the noise
+    bench's .noise run."""
+    transient = folder / "characterise"
+    simulate(transient, block_deck("characterise.sp", header, netlist))
+    traces = benches.read_traces(transient / "characterise.txt", benches.SIGNALS)
+    found = benches.cycles(traces, CHARACTERISE_FIRST, CHARACTERISE_LEVELS, vdd, stride=2)
     parameters = {**fit_sha(found), **fit_mdac(found), "reference": float(np.mean([cycle["vref"] for cycle in found]))}
     if not noise:
         return parameters

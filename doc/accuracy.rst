@@ -1,0 +1,198 @@
+Solver settings and their accuracy check
+========================================
+
+Each transient bench keeps cheaper solver settings only where every figure moved by less than a tenth of its
+row's margin at the checked corner and no conversion code changed. This note gives the runs behind each choice.
+
+Method
+------
+
+- Each bench ran once with ``signoff sim CONFIG BENCH --corner tt`` on 97cfa11, the settings of the landed tree.
+  The offset and comparator benches ran one mismatch sample as well (seeds 2 and 7), made from the nominal deck
+  by switching the kit's sections to their ``_mismatch`` forms and setting the seed.
+- Each variant is the deck that signoff wrote, rerun in its own folder by
+  ``SPICE_USERINIT_DIR=build/signoff/NAME/spice ngspice -b run.sp`` with only the ``.option`` and ``tran``
+  lines changed, and the bench's post script run on its traces.
+- CPU time is the user time of the ngspice process, with about eight runs side by side on the 8 cores, so
+  figures of a few percent apart are within the noise of the load.
+- All variants are schematic runs of the whole core with the extracted SHA, as signoff runs them, at tt.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 20 36
+
+   * - Bench
+     - Settings
+     - CPU s at tt
+     - Figures
+   * - startup
+     - gear, reltol 1e-4, 8 us (before)
+     - 549
+     - settle_us 1.67866, SHA common mode 1.16666, bias 0.04683 and 0.14175
+   * -
+     - KLU
+     - 245
+     - the same to six digits
+   * -
+     - KLU, reltol 1e-3 (kept, with the run cut to 5 us)
+     - 172 (8 us)
+     - settle_us 1.67866, SHA common mode 1.16666, bias 0.04735 and 0.14217
+   * - mdac
+     - gear, reltol 1e-4, step limit 1 ns from the print step (before)
+     - 489
+     - residue_error_mv 0.13469, settling 0.19198
+   * -
+     - step limit 5 ns
+     - 338
+     - 0.13735, settling 0.18946
+   * -
+     - step limit 5 ns, KLU
+     - 285
+     - 0.13734
+   * -
+     - step limit 5 ns, KLU, reltol 1e-3 (kept)
+     - 200
+     - 0.13640, settling 0.19408
+   * -
+     - step limit 5 ns, KLU, trapezoidal
+     - 273
+     - 0.13625
+   * - sha (extracted)
+     - gear, reltol 1e-4, step limit 1 ns (before)
+     - 376
+     - hold_error_mv 0.24435, with phic tied low 0.11353, gain 0.9988
+   * -
+     - step limit 5 ns, KLU
+     - 314
+     - 0.24766, 0.11703
+   * -
+     - step limit 5 ns, KLU, reltol 1e-3 (kept)
+     - 205
+     - 0.25304, 0.11700, gain 0.99878
+   * -
+     - step limit 5 ns, KLU, trapezoidal
+     - 299
+     - 0.31114, 0.19998 (rejected, it moved the hold error by 67 uV)
+   * - offset, seed 2
+     - gear, reltol 1e-4, levels in clocks 9 and 10, 3.8 us (before)
+     - 157
+     - offset_lsb -0.98561
+   * -
+     - KLU, reltol 1e-3
+     - 77
+     - -0.98482
+   * -
+     - KLU, reltol 1e-3, levels in clocks 7 and 8, 3.1 us (kept)
+     - 66
+     - -0.97406
+   * -
+     - KLU, reltol 1e-3, levels in clocks 6 and 7, 2.8 us
+     - 60
+     - -0.95671 (not taken, for 10 % of the time)
+   * -
+     - the full supply from an operating point, with no ramp
+     - none
+     - the operating point failed, as the README says
+   * - clockgen
+     - gear, reltol 1e-4 (before)
+     - 108
+     - min_gap_ns 3.41591, max_excursion_mv 117.23
+   * -
+     - KLU
+     - 97
+     - the same
+   * -
+     - KLU, reltol 1e-3 (kept)
+     - 85
+     - 3.42208, 112.70
+   * - comparator
+     - gear, reltol 1e-4 (before)
+     - 22
+     - resolve_ns 1.6264, kickback_mv 8.428, max_excursion_mv 225.51, offset_mv -0.0907
+   * -
+     - KLU, reltol 1e-3 (kept)
+     - 11
+     - 1.5692, 8.326, 224.80, -0.0907
+   * - comparator, seed 7
+     - before, then kept
+     - 17, 11
+     - offset_mv 16.6929 in both, the low threshold's offset 4.108 and 3.816
+
+The margins at tt against which the moves are judged are 8.3 us for start-up, 0.365 mV for the MDAC residue,
+0.256 mV for the SHA, 1.56 LSB for the offset's three sigma, 1.42 ns and 183 mV for the clock generator, and
+4.4 ns, 16.6 mV, 74 mV and 21.8 mV for the comparator.
+
+Conversion bench
+----------------
+
+The convert deck is written by ``cyclic/convert.py``. Its third transient, part2 with -0.9985, 0.1237 and
+-0.7771 V, was rerun by hand from the folder of ``signoff sim signoff/adc.toml convert --corner tt`` with each
+setting. Every run that completed gave the codes 1, 575 and 114, as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Settings (abstol 1e-10, vntol 1e-5, xtrtol 7, itl4 100 throughout)
+     - CPU s, part2
+     - Result
+   * - gear, reltol 1e-4 (before)
+     - about 780
+     - the three transients and the model's MDAC run took 2817 s together
+   * - gear, reltol 1e-4, KLU
+     - 659
+     - same codes
+   * - gear, reltol 1e-4, KLU, trtol 20
+     - 767
+     - same codes and the same time points, so trtol does not bind here
+   * - gear, reltol 2e-4, KLU
+     - 644
+     - same codes
+   * - gear, reltol 5e-4, KLU
+     - 506
+     - same codes
+   * - trapezoidal, reltol 1e-4, KLU
+     - 497
+     - same codes
+   * - trapezoidal, reltol 5e-4, KLU (kept)
+     - 342, and 366 and 361 for part0 and part1
+     - same codes in all three transients
+   * - gear or trapezoidal, reltol 1e-3, KLU
+     - 282 and 222 to the stop
+     - both stopped with "Timestep too small" at 14.17 us, in c7 of the third conversion. ``set ngdebug``
+       named only vrefp, the first node, as NaN.
+
+With these settings the whole bench at tt, ``signoff sim signoff/adc.toml convert --corner tt``, gave code error
+0.232 LSB, model difference 0 LSB and 1.4377 mW against 1.4361 mW before, in 1059 s of CPU for its three
+transients and its characterisation run, against 2817 s before.
+
+Model characterisation
+----------------------
+
+The model bench and the convert bench each fitted the model's SHA gain, capacitor ratio and MDAC gain error to
+the mdac bench's 8.8 us transient of nine levels, 489 s of CPU at tt. They now run ``tb/characterise.sp``, which
+holds fewer levels of the same kind, with the mdac bench's solver settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Levels
+     - Fit at tt
+     - Model at tt
+   * - all nine, from -0.9 to 0.9 V (before)
+     - ratio 0.99999, gain error 8.33e-5
+     - INL 0.59, DNL 0.45 LSB, SNDR 59.19 dB (the README's run)
+   * - -0.9, -0.15, 0.15 and 0.9 V, 5.5 us
+     - ratio 1.00052, gain error 1.35e-4
+     - INL 0.517 LSB, SNDR 59.42 dB (rejected, INL moved by 0.07 LSB)
+   * - -0.9, -0.6, 0.35, 0.6 and 0.9 V, 6.2 us (kept)
+     - ratio 1.00001, gain error 8.44e-5
+     - INL 0.578, DNL 0.451 LSB, SNDR 59.14 dB
+
+The five levels were picked by fitting every subset of the nine on the mdac bench's own traces, where they came
+within 1.5e-5 of the whole fit in both parameters. The model bench at tt took 188 s of CPU, 119 s of it in
+ngspice. Run with ``signoff sim signoff/adc.toml model --corner tt``.

@@ -1,0 +1,42 @@
+characterise: a few held residues for the model's SHA gain, capacitor ratio and MDAC gain error
+.include ../ip/bias.spice
+.include ../ip/ladder.spice
+.include ../ip/level_up.spice
+.include ../ip/level_down.spice
+.include ../ip/clockgen.spice
+.include ../ip/sha.spice
+.include ../ip/mdac.spice
+.include ../ip/comparator.spice
+.include core.inc
+
+* SEQUENCER LEVELS
+* SAMPLE is high in every other clock from clock 8 on, as the sequencer raises it in c0. In the clock after, the
+* MDAC amplifies the held input while the SHA samples its residue, as in every cycle of a conversion.
+vsample sample_source 0 pulse(0 {vddd} {8*period + 1n} 1n 1n {period - 1n} {2*period})
+rsample sample_source sample_lv 1k
+vlast last_lv 0 0
+
+* INPUT, ONE LEVEL EVERY TWO CLOCKS AFTER 8 CLOCKS OF START-UP
+* Five of the mdac bench's nine levels, in its order, two with a digit of -1 and three with +1. On that bench's
+* traces they give the capacitor ratio and the gain error within 1.5e-5 of the fit to all nine. Each changes a
+* quarter period after the clock rises in the clock where the SHA holds the residue.
+vinp inp_source 0 pwl(
++ 0 1.2000 3416.663n 1.2000 3417.663n 1.3500 4083.329n 1.3500 4084.329n 1.8250
++ 4749.995n 1.8250 4750.995n 1.9500 5416.661n 1.9500 5417.661n 2.1000)
+vinn inn_source 0 pwl(
++ 0 2.1000 3416.663n 2.1000 3417.663n 1.9500 4083.329n 1.9500 4084.329n 1.4750
++ 4749.995n 1.4750 4750.995n 1.3500 5416.661n 1.3500 5417.661n 1.2000)
+
+* SOLVER
+* The mdac bench's settings. See doc/accuracy.rst.
+.option klu reltol=1e-3
+
+.control
+save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
+tran 1n 6.2u 0 5n
+wrdata characterise.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
+* CPU TIME
+* ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.
+shell cat /proc/$$/stat
+.endc
+.end

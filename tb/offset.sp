@@ -18,10 +18,16 @@ vlast last_lv 0 0
 vinp inp_source 0 1.65
 vinn inn_source 0 1.65
 
+* SOLVER
+* KLU and reltol 1e-3 moved the offset of a mismatch sample by 0.001 LSB at tt for half of the CPU time. See doc/accuracy.rst.
+.option klu reltol=1e-3
+
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 * ngspice would cap the step at the print step, so the conversion bench's 5 ns limit is given.
-tran 1n 3.8u 0 5n
+* The two levels are read in clocks 7 and 8, two clocks earlier than the other benches, which moved a mismatch
+* sample's offset by 0.012 LSB.
+tran 1n 3.1u 0 5n
 wrdata offset.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 * CPU TIME
 * ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.

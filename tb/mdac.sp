@@ -30,9 +30,14 @@ vinn inn_source 0 pwl(
 + 6084.327n 1.5750 6749.993n 1.5750 6750.993n 1.4750 7416.659n 1.4750 7417.659n 1.3500
 + 8083.325n 1.3500 8084.325n 1.2000)
 
+* SOLVER
+* KLU and reltol 1e-3 moved no figure by more than 2 uV at tt for two fifths of the CPU time. See doc/accuracy.rst.
+.option klu reltol=1e-3
+
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
-tran 1n 8.8u
+* The step limit is the conversion deck's 5 ns, since ngspice would cap it at the 1 ns print step.
+tran 1n 8.8u 0 5n
 wrdata mdac.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 * CPU TIME
 * ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.

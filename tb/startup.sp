@@ -18,10 +18,15 @@ vlast last_lv 0 0
 vinp inp_source 0 1.65
 vinn inn_source 0 1.65
 
+* SOLVER
+* KLU and reltol 1e-3 left every settling time within 1 ns at tt for a third of the CPU time. See doc/accuracy.rst.
+.option klu reltol=1e-3
+
 .control
 save v(iref_sha) v(iref_mdac) v(hold_p) v(hold_n) v(res_p) v(res_n)
 * ngspice would cap the step at the print step, so the conversion bench's 5 ns limit is given.
-tran 0.5n 8u 0 5n
+* The slowest corner settles 2 us after the ramp, so 5 us leaves 2 us to show that each trace stays.
+tran 0.5n 5u 0 5n
 wrdata startup.txt v(iref_sha) v(iref_mdac) v(hold_p) v(hold_n) v(res_p) v(res_n)
 * CPU TIME
 * ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.

@@ -67,7 +67,8 @@ xg_lastq_p cm lastq cm vdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=1
 xg_lastq_b cm lastq_b cm 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xg_lastq_b_p cm lastq_b cm vdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-.options method=gear reltol=1e-4
+* KLU and reltol 1e-3 moved the least gap by 6 ps and the excursion by 5 mV at tt. See doc/accuracy.rst.
+.options method=gear reltol=1e-3 klu
 .control
 * Every node of the generator, for the excursion beyond the rails.
 set ports = ( clk sample last phi1 phi1_b phi1e phi1e_b lat lat_b phi2 phi2_b phi2e phi2e_b phic phic_b park park_b phi2s phi2s_b phi2f phi2f_b lastq lastq_b )

@@ -61,7 +61,8 @@ cqb_hi q_b_hi 0 40f
 cq_lo q_lo 0 40f
 cqb_lo q_b_lo 0 40f
 
-.option method=gear reltol=1e-4
+* KLU and reltol 1e-3 moved no figure by more than a tenth of its margin at tt. See doc/accuracy.rst.
+.option method=gear reltol=1e-3 klu
 .control
 * Every inner node of both comparators, for the excursion beyond the rails.
 set inner = ( ref_p ref_n sig_p sig_n gate_sp gate_sn gate_rp gate_rn lat_b latd tail side_m side_p om op set reset hq hqb )

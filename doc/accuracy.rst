@@ -53,7 +53,7 @@ Results
      - 285
      - 0.13734
    * -
-     - step limit 5 ns, KLU, reltol 1e-3 (kept)
+     - step limit 5 ns, KLU, reltol 1e-3
      - 200
      - 0.13640, settling 0.19408
    * -
@@ -69,7 +69,7 @@ Results
      - 314
      - 0.24766, 0.11703
    * -
-     - step limit 5 ns, KLU, reltol 1e-3 (kept)
+     - step limit 5 ns, KLU, reltol 1e-3
      - 205
      - 0.25304, 0.11700, gain 0.99878
    * -
@@ -120,6 +120,56 @@ Results
      - before, then kept
      - 17, 11
      - offset_mv 16.6929 in both, the low threshold's offset 4.108 and 3.816
+
+Every change above passed at tt, but the SHA's hold is still slewing near its read at ss_hot, so the sha and
+mdac benches were run there too, from the decks of ``signoff sim signoff/sha.toml sha --corner ss_hot`` and
+``signoff sim signoff/adc.toml mdac --corner ss_hot``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 20 36
+
+   * - Bench at ss_hot
+     - Settings
+     - CPU s
+     - Figures
+   * - sha (extracted)
+     - gear, reltol 1e-4, step limit 1 ns (before)
+     - 441
+     - hold_error_mv 0.44867, with phic tied low 0.28252, gain 0.99842
+   * -
+     - KLU (kept)
+     - 379
+     - 0.44879, 0.28242, 0.99842
+   * -
+     - KLU, reltol 1e-3
+     - 208
+     - 0.43233, 0.27435 (not taken, it moved the row by 16 uV against a margin of 51 uV)
+   * -
+     - step limit 5 ns, KLU
+     - 302
+     - 0.28146, 0.13737 (not taken)
+   * -
+     - step limit 5 ns, KLU, reltol 1e-3
+     - 215
+     - 0.28644, 0.13991 (not taken)
+   * - mdac
+     - gear, reltol 1e-4, step limit 1 ns (before)
+     - 407
+     - residue_error_mv 0.14142, settling 0.25210, fitted SHA gain 0.998468
+   * -
+     - KLU, reltol 1e-3 (kept)
+     - 203
+     - 0.14421, settling 0.39451, fitted SHA gain 0.998447
+   * -
+     - step limit 5 ns, KLU, reltol 1e-3
+     - 195
+     - 0.14277, settling 0.41279, fitted SHA gain 0.998247 (not taken)
+
+A 5 ns step limit lets the slewing hold be integrated in long steps, which moved the SHA's hold error by 167 uV
+and the SHA gain fitted to the mdac bench by 2e-4, so the sha, mdac and characterisation decks keep the 1 ns cap
+that their print step gives. KLU alone changed no figure by more than 0.1 uV. The mdac bench's settling figure,
+which no row judges, rose from 0.25 to 0.39 mV at reltol 1e-3.
 
 The margins at tt against which the moves are judged are 8.3 us for start-up, 0.365 mV for the MDAC residue,
 0.256 mV for the SHA, 1.56 LSB for the offset's three sigma, 1.42 ns and 183 mV for the clock generator, and
@@ -189,10 +239,18 @@ holds fewer levels of the same kind, with the mdac bench's solver settings.
    * - -0.9, -0.15, 0.15 and 0.9 V, 5.5 us
      - ratio 1.00052, gain error 1.35e-4
      - INL 0.517 LSB, SNDR 59.42 dB (rejected, INL moved by 0.07 LSB)
-   * - -0.9, -0.6, 0.35, 0.6 and 0.9 V, 6.2 us (kept)
+   * - -0.9, -0.6, 0.35, 0.6 and 0.9 V, 6.2 us, step limit 5 ns
      - ratio 1.00001, gain error 8.44e-5
      - INL 0.578, DNL 0.451 LSB, SNDR 59.14 dB
+   * - the same five levels, step limit 1 ns (kept)
+     - ratio 1.00000, gain error 7.99e-5
+     - INL 0.578, DNL 0.451 LSB, SNDR 59.16 dB
 
 The five levels were picked by fitting every subset of the nine on the mdac bench's own traces, where they came
-within 1.5e-5 of the whole fit in both parameters. The model bench at tt took 188 s of CPU, 119 s of it in
-ngspice. Run with ``signoff sim signoff/adc.toml model --corner tt``.
+within 1.5e-5 of the whole fit in both parameters. The model bench at tt took 188 s of CPU with the 5 ns step
+limit, 119 s of it in ngspice. Run with ``signoff sim signoff/adc.toml model --corner tt``.
+
+At ss_hot the nine levels of the mdac bench with the old settings fit a SHA gain of 0.998468, a ratio of
+0.999834 and a gain error of 2.71e-5. The kept characterisation gave 0.99844, 0.99983 and 2.70e-5, and the model
+INL 0.750, DNL 0.551 LSB and SNDR 58.35 dB, against 0.71, 0.55 and 58.38 in the README's run. The worst draw's
+INL moved by more than a tenth of its margin there, and the README names it.

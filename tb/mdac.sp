@@ -31,13 +31,13 @@ vinn inn_source 0 pwl(
 + 8083.325n 1.3500 8084.325n 1.2000)
 
 * SOLVER
-* KLU and reltol 1e-3 moved no figure by more than 2 uV at tt for two fifths of the CPU time. See doc/accuracy.rst.
+* KLU and reltol 1e-3 moved the residue error by 3 uV at ss_hot for half of the CPU time. See doc/accuracy.rst.
 .option klu reltol=1e-3
 
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
-* The step limit is the conversion deck's 5 ns, since ngspice would cap it at the 1 ns print step.
-tran 1n 8.8u 0 5n
+* The step stays capped at the 1 ns print step. A 5 ns cap moved the fitted SHA gain by 2e-4 at ss_hot.
+tran 1n 8.8u
 wrdata mdac.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 * CPU TIME
 * ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.

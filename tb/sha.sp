@@ -36,13 +36,13 @@ xmdac_conventional vdd 0 iref_mdac_conventional conventional_p conventional_n sp
 + phi1 phi1_b phi1e phi1e_b phi2 phi2_b 0 vdd vdd 0 mdac
 
 * SOLVER
-* KLU and reltol 1e-3 moved the hold error by 9 uV at tt for half of the CPU time. See doc/accuracy.rst.
-.option klu reltol=1e-3
+* KLU moved the hold error by 0.1 uV at ss_hot. The hold is still slewing near its read at ss_hot, where
+* reltol 1e-3 moved it by 16 uV and a 5 ns step cap by 167 uV, so neither is taken. See doc/accuracy.rst.
+.option klu
 
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n)
-* The step limit is the conversion deck's 5 ns, since ngspice would cap it at the 1 ns print step.
-tran 1n 6.1u 0 5n
+tran 1n 6.1u
 wrdata sha.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n)
 * CPU TIME
 * ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.

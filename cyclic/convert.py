@@ -119,10 +119,9 @@ xload_done done 0 cparasitic c=50f
 
 * ngspice lowers trtol to 1 wherever an XSPICE device is present, which tripled the run time here, so xtrtol
 * keeps its default of 7. rshunt gives floating capacitor plates a DC path for the operating point.
-* itl4 lets a hard time point iterate longer before ngspice cuts the step. Trapezoidal integration at reltol 5e-4
-* with KLU gave the same codes at tt for half of the CPU time of gear at 1e-4. At reltol 1e-3 one transient stopped
-* in a NaN at 14.17 us with either method. See doc/accuracy.rst.
-.option method=trap reltol=5e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 xtrtol=7 itl4=100 klu
+* itl4 lets a hard time point iterate longer before ngspice cuts the step. Every cheaper setting that was tried
+* stopped in a NaN at ff_cold or changed a code at ss_hot (doc/accuracy.rst), so the deck keeps gear at 1e-4.
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 xtrtol=7 itl4=100
 {chr(10).join(measures)}
 .control
 save v(done) {' '.join(f'v({name})' for name in BITS)} v(vdd) v(vddd) v(vrefp) v(vrefn) v(vcm) v(ibias) i(vvdd) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm){wave_nodes(waves)}

@@ -2,7 +2,10 @@ Solver settings and their accuracy check
 ========================================
 
 Each transient bench keeps cheaper solver settings only where every figure moved by less than a tenth of its
-row's margin at the checked corner and no conversion code changed. This note gives the runs behind each choice.
+row's margin at the checked corner, no conversion code changed, and the bench still ran at the slow and fast
+corners. This note gives the runs behind each choice. In the end only the comparator, the clock generator and the
+model's characterisation run take KLU at reltol 1e-3. The other benches keep gear at reltol 1e-4 with Sparse,
+since KLU and the looser tolerances stopped in a NaN at ff_cold, and are only shortened.
 
 Method
 ------
@@ -37,7 +40,7 @@ Results
      - 245
      - the same to six digits
    * -
-     - KLU, reltol 1e-3 (kept, with the run cut to 5 us)
+     - KLU, reltol 1e-3, and the run cut to 5 us
      - 172 (8 us)
      - settle_us 1.67866, SHA common mode 1.16666, bias 0.04735 and 0.14217
    * - mdac
@@ -85,7 +88,7 @@ Results
      - 77
      - -0.98482
    * -
-     - KLU, reltol 1e-3, levels in clocks 7 and 8, 3.1 us (kept)
+     - KLU, reltol 1e-3, levels in clocks 7 and 8, 3.1 us (kept with gear at 1e-4)
      - 66
      - -0.97406
    * -
@@ -138,7 +141,7 @@ mdac benches were run there too, from the decks of ``signoff sim signoff/sha.tom
      - 441
      - hold_error_mv 0.44867, with phic tied low 0.28252, gain 0.99842
    * -
-     - KLU (kept)
+     - KLU
      - 379
      - 0.44879, 0.28242, 0.99842
    * -
@@ -158,7 +161,7 @@ mdac benches were run there too, from the decks of ``signoff sim signoff/sha.tom
      - 407
      - residue_error_mv 0.14142, settling 0.25210, fitted SHA gain 0.998468
    * -
-     - KLU, reltol 1e-3 (kept)
+     - KLU, reltol 1e-3
      - 203
      - 0.14421, settling 0.39451, fitted SHA gain 0.998447
    * -
@@ -207,7 +210,7 @@ setting. Every run that completed gave the codes 1, 575 and 114, as before.
    * - trapezoidal, reltol 1e-4, KLU
      - 497
      - same codes
-   * - trapezoidal, reltol 5e-4, KLU (kept)
+   * - trapezoidal, reltol 5e-4, KLU
      - 342, and 366 and 361 for part0 and part1
      - same codes in all three transients
    * - gear or trapezoidal, reltol 1e-3, KLU
@@ -215,9 +218,9 @@ setting. Every run that completed gave the codes 1, 575 and 114, as before.
      - both stopped with "Timestep too small" at 14.17 us, in c7 of the third conversion. ``set ngdebug``
        named only vrefp, the first node, as NaN.
 
-With these settings the whole bench at tt, ``signoff sim signoff/adc.toml convert --corner tt``, gave code error
-0.232 LSB, model difference 0 LSB and 1.4377 mW against 1.4361 mW before, in 1059 s of CPU for its three
-transients and its characterisation run, against 2817 s before.
+With trapezoidal integration at 5e-4 and KLU the whole bench at tt, ``signoff sim signoff/adc.toml convert
+--corner tt``, gave code error 0.232 LSB, model difference 0 LSB and 1.4377 mW against 1.4361 mW before, in
+1059 s of CPU for its three transients and its characterisation run, against 2817 s before.
 
 Model characterisation
 ----------------------
@@ -254,3 +257,44 @@ At ss_hot the nine levels of the mdac bench with the old settings fit a SHA gain
 0.999834 and a gain error of 2.71e-5. The kept characterisation gave 0.99844, 0.99983 and 2.70e-5, and the model
 INL 0.750, DNL 0.551 LSB and SNDR 58.35 dB, against 0.71, 0.55 and 58.38 in the README's run. The worst draw's
 INL moved by more than a tenth of its margin there, and the README names it.
+
+Slow and fast corners
+---------------------
+
+The kept tt settings were then run at ss_hot and ff_cold, and the conversion transients with the old settings
+beside them by hand on the decks that signoff wrote there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Run
+     - Result
+   * - convert at ss_hot, gear at 1e-4 with Sparse (before)
+     - codes 512 767 256, 640 383 1022, 2 575 115, 820 to 870 s a transient
+   * - convert at ss_hot, trapezoidal at 5e-4 with KLU
+     - 1 in place of 2 for -0.9985 V, so the code error moved from 1.232 to 0.875 LSB (rejected)
+   * - convert at ss_hot, trapezoidal at 5e-4 with Sparse
+     - the first conversion gave no DONE (rejected)
+   * - convert at ff_cold, gear at 1e-4 with Sparse (before)
+     - the tt codes, 970 to 1035 s a transient
+   * - convert at ff_cold, trapezoidal at 5e-4 with KLU
+     - "Timestep too small" at 1.17 us, just after the supply ramp (rejected)
+   * - convert at ff_cold, gear at 1e-4 with KLU
+     - "Timestep too small" at 2.84 us in part2 (rejected)
+   * - convert at ff_cold, first 2.5 us of part0
+     - completed with trapezoidal at 5e-4 with Sparse, at 2e-4 or 1e-4 with KLU, and gear at 5e-4 or 1e-4 with KLU
+   * - mdac at ff_cold, KLU at 1e-3 with a 5 ns step limit
+     - "Timestep too small" at 6.17 us (rejected)
+   * - startup at ff_cold, KLU at 1e-3
+     - "Timestep too small" at 1.17 us (rejected)
+   * - model at ss_hot and ff_cold, the characterisation with KLU at 1e-3
+     - completed, INL 0.750 and 0.511 LSB
+   * - comparator and clockgen at every corner, KLU at 1e-3
+     - see the README's results, from the clean-clone run
+
+Each stop named vrefp, the first node of the core, as the node in trouble, and ``set ngdebug`` found no device.
+We did not find the cause in this work. The decks of the whole core other than the characterisation run
+therefore keep the solver that passed every corner before: gear at reltol 1e-4 with Sparse, and the sha deck's
+1 ns step cap. Rerun the stops with ``signoff sim signoff/adc.toml startup --corner ff_cold`` after setting
+``.option klu reltol=1e-3`` in ``tb/startup.sp``.

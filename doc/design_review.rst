@@ -153,6 +153,34 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
      - ``sha`` prints both hold errors at every corner, and the datasheet sets them side by side. The
        offsets of both modes under the same 30 seeds are not run yet (``signoff/pending``, sha-modes-offset).
 
+Review of the drawn SHA, the model and the sign-off run
+-------------------------------------------------------
+
+The landed converter was read as netlists, benches and measurement code, and its sign-off was run on a clean
+clone with the solver's statistics read on a copy of the startup deck. Entry 24 is covered here. The other
+entries of that review are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sign-off took 6330 s in CI against the 7200 s at which a submission is refused and the 30 minute
+       aim, and a clean clone 796 core-minutes. Every transient bench simulates the whole core, 77 % of the
+       startup deck's time is device evaluation, and 30 % of its time points are rejected. A machine of two
+       cores could land no change.
+     - critical
+     - ``.ci/run`` prints its wall and CPU time, and ``make cost`` tables each bench's ngspice CPU time. Each
+       transient bench takes the cheapest solver settings that an accuracy check at tt, ss_hot and ff_cold
+       allows, which is KLU at reltol 1e-3 for the comparator, clockgen and characterisation decks only. The
+       model takes a short characterisation run of its own, and the start-up and offset runs end when their
+       figures are in.
+     - ``doc/accuracy.rst`` (the check of every tolerance change), and the clean-clone ``.ci/run`` time and
+       ``make cost`` table in the README.
+
 Changes after the reviews
 -------------------------
 

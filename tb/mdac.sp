@@ -30,10 +30,6 @@ vinn inn_source 0 pwl(
 + 6084.327n 1.5750 6749.993n 1.5750 6750.993n 1.4750 7416.659n 1.4750 7417.659n 1.3500
 + 8083.325n 1.3500 8084.325n 1.2000)
 
-* SOLVER
-* KLU and reltol 1e-3 moved the residue error by 3 uV at ss_hot for half of the CPU time. See doc/accuracy.rst.
-.option klu reltol=1e-3
-
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 * The step stays capped at the 1 ns print step. A 5 ns cap moved the fitted SHA gain by 2e-4 at ss_hot.

@@ -35,11 +35,6 @@ xsha_conventional vdd 0 iref_sha_conventional inp inn res_p res_n conventional_p
 xmdac_conventional vdd 0 iref_mdac_conventional conventional_p conventional_n spare_p spare_n vcm vrefp vrefn
 + phi1 phi1_b phi1e phi1e_b phi2 phi2_b 0 vdd vdd 0 mdac
 
-* SOLVER
-* KLU moved the hold error by 0.1 uV at ss_hot. The hold is still slewing near its read at ss_hot, where
-* reltol 1e-3 moved it by 16 uV and a 5 ns step cap by 167 uV, so neither is taken. See doc/accuracy.rst.
-.option klu
-
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n)
 tran 1n 6.1u

@@ -18,10 +18,6 @@ vlast last_lv 0 0
 vinp inp_source 0 1.65
 vinn inn_source 0 1.65
 
-* SOLVER
-* KLU and reltol 1e-3 left every settling time within 1 ns at tt for a third of the CPU time. See doc/accuracy.rst.
-.option klu reltol=1e-3
-
 .control
 save v(iref_sha) v(iref_mdac) v(hold_p) v(hold_n) v(res_p) v(res_n)
 * ngspice would cap the step at the print step, so the conversion bench's 5 ns limit is given.

@@ -110,6 +110,10 @@ On a fresh machine:
 | `make` | runs the whole converter at tt and prints the nine codes beside their ideal values, and the power |
 | `make test` | runs the pytest tests, draws the SHA core and runs the whole sign-off of both configurations, `signoff/adc.toml` and `signoff/sha.toml` |
 
+`make cost` tables the CPU time of each bench of the last sign-off, at each corner and sample, from the accounting
+line that every ngspice run prints at its end (`cyclic/cost.py`). The levels bench runs its analysis outside a
+control block and prints none.
+
 `make gmid` rebuilds the gm/ID table in `cyclic/gmid_table.csv` from ngspice sweeps. `make sweep`, `make ripple`
 and `make crossings` run records outside CI from `tb/records.toml`. `make plots` writes the datasheet's plots in
 `doc/` from a conversion of +0.5 V and a model run at tt, and needs matplotlib, which CI does not install.
@@ -134,7 +138,11 @@ and `make crossings` run records outside CI from `tb/records.toml`. `make plots`
 - Every transient bench and the conversion run start with both supplies ramping from 0 V over 1 us. ngspice's
   `rshunt` of 1 TOhm gives each floating capacitor plate a DC path. Both are in `doc/failures.rst`.
 - The conversion run uses `reltol=1e-4` and `xtrtol=7`, since ngspice otherwise lowers trtol to 1 where an XSPICE
-  device is present. The block benches use `reltol=1e-4`.
+  device is present. The block benches use `reltol=1e-4`, but for the comparator, clockgen and characterisation
+  decks, which take KLU at `reltol=1e-3`. KLU and looser tolerances stopped the other decks of the whole core in
+  a NaN at ff_cold, which `doc/accuracy.rst` records with the accuracy check of every change.
+- The model's SHA gain, capacitor ratio and MDAC gain error come from `tb/characterise.sp`, five held residues
+  in 6.2 us, which the model and convert benches each run at their corner.
 - Noise is an estimate. ngspice has no periodic noise analysis, so `noise` adds kT/C of the sampling capacitors to
   the integrated `.noise` output of each OTA in its hold or amplify configuration.
 

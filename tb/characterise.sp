@@ -27,10 +27,6 @@ vinn inn_source 0 pwl(
 + 0 2.1000 3416.663n 2.1000 3417.663n 1.9500 4083.329n 1.9500 4084.329n 1.4750
 + 4749.995n 1.4750 4750.995n 1.3500 5416.661n 1.3500 5417.661n 1.2000)
 
-* SOLVER
-* The mdac bench's settings. See doc/accuracy.rst.
-.option klu reltol=1e-3
-
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 tran 1n 6.2u

@@ -3,9 +3,9 @@ Solver settings and their accuracy check
 
 Each transient bench keeps cheaper solver settings only where every figure moved by less than a tenth of its
 row's margin at the checked corner, no conversion code changed, and the bench still ran at the slow and fast
-corners. This note gives the runs behind each choice. In the end only the comparator, the clock generator and the
-model's characterisation run take KLU at reltol 1e-3. The other benches keep gear at reltol 1e-4 with Sparse,
-since KLU and the looser tolerances stopped in a NaN at ff_cold, and are only shortened.
+corners. This note gives the runs behind each choice. In the end only the comparator and the clock generator take KLU
+at reltol 1e-3. The decks of the whole core keep gear at reltol 1e-4 with Sparse, since KLU and the looser
+tolerances stopped them in a NaN at ff_cold, and are only shortened.
 
 Method
 ------
@@ -227,7 +227,8 @@ Model characterisation
 
 The model bench and the convert bench each fitted the model's SHA gain, capacitor ratio and MDAC gain error to
 the mdac bench's 8.8 us transient of nine levels, 489 s of CPU at tt. They now run ``tb/characterise.sp``, which
-holds fewer levels of the same kind, with the mdac bench's solver settings.
+holds fewer levels of the same kind, with the mdac bench's solver settings. The fits below ran with KLU at
+reltol 1e-3, which the deck dropped after the stop at ff_cold described at the end.
 
 .. list-table::
    :header-rows: 1
@@ -288,13 +289,15 @@ beside them by hand on the decks that signoff wrote there.
      - "Timestep too small" at 6.17 us (rejected)
    * - startup at ff_cold, KLU at 1e-3
      - "Timestep too small" at 1.17 us (rejected)
-   * - model at ss_hot and ff_cold, the characterisation with KLU at 1e-3
-     - completed, INL 0.750 and 0.511 LSB
+   * - model at every corner, the characterisation with KLU at 1e-3
+     - completed, INL from 0.494 to 0.750 LSB, but under the missing-Cs-unit fault the characterisation stopped
+       at 2.50 us at ff_cold in the clean-clone ``.ci/run`` of 780c041, so the fault counted as missed
+       (rejected)
    * - comparator and clockgen at every corner, KLU at 1e-3
      - see the README's results, from the clean-clone run
 
 Each stop named vrefp, the first node of the core, as the node in trouble, and ``set ngdebug`` found no device.
-We did not find the cause in this work. The decks of the whole core other than the characterisation run
-therefore keep the solver that passed every corner before: gear at reltol 1e-4 with Sparse, and the sha deck's
+We did not find the cause in this work. The decks of the whole core therefore keep the solver that passed
+every corner before: gear at reltol 1e-4 with Sparse, and the sha deck's
 1 ns step cap. Rerun the stops with ``signoff sim signoff/adc.toml startup --corner ff_cold`` after setting
 ``.option klu reltol=1e-3`` in ``tb/startup.sp``.

@@ -175,7 +175,7 @@ entries of that review are not built yet.
      - critical
      - ``.ci/run`` prints its wall and CPU time, and ``make cost`` tables each bench's ngspice CPU time. Each
        transient bench takes the cheapest solver settings that an accuracy check at tt, ss_hot and ff_cold
-       allows, which is KLU at reltol 1e-3 for the comparator, clockgen and characterisation decks only. The
+       allows, which is KLU at reltol 1e-3 for the comparator and clockgen decks only. The
        model takes a short characterisation run of its own, and the start-up and offset runs end when their
        figures are in.
      - ``doc/accuracy.rst`` (the check of every tolerance change), and the clean-clone ``.ci/run`` time and

@@ -365,6 +365,30 @@ Conversion run slower than its aim
 - **Result.** The clean-clone ``.ci/run`` of a486ba1 took 87 min 11 s, with the model bench, the sequencer's flow
   and two more faults added. It stays on ``signoff/pending`` as ci-time.
 
+Sign-off over its CPU budget
+----------------------------
+
+- **Failed.** The landed sign-off took 6330 s in CI against the 30 minute aim and the 7200 s at which a
+  submission is refused, and a clean clone of it with the lock copied took 796 core-minutes against 240.
+- **Attempt 1.** KLU at reltol 1e-3 in every transient deck, and a 5 ns step limit in the sha and mdac decks. At
+  tt every figure moved by less than a tenth of its margin for a third to a half of the CPU time. At ss_hot the
+  5 ns limit moved the SHA's hold error from 0.449 to 0.281 mV and reltol 1e-3 moved it to 0.432 mV, and at
+  ff_cold the startup and mdac decks stopped with "Timestep too small" at 1.17 and 6.17 us. The characterisation deck
+  ran at all five corners with KLU at 1e-3, but stopped at 2.50 us at ff_cold under the missing-Cs-unit fault in
+  the clean-clone ``.ci/run`` of 780c041, so that fault went uncaught. Only the comparator and clockgen decks
+  keep KLU at 1e-3, whose 155 and 5 runs all passed. Rerun with ``signoff sim
+  signoff/adc.toml startup --corner ff_cold`` after adding ``.option klu reltol=1e-3`` to ``tb/startup.sp``.
+- **Attempt 2.** The conversion deck with trapezoidal integration at reltol 5e-4 and KLU gave the same codes at
+  tt for half of the CPU time. At ss_hot it gave 1 in place of 2 for -0.9985 V, and at ff_cold it stopped at
+  1.17 us. Gear at 1e-4 with KLU stopped at 2.84 us at ff_cold, and trapezoidal at 5e-4 with Sparse gave a
+  conversion with no DONE at ss_hot. The deck keeps gear at 1e-4 with Sparse. Rerun with ``signoff sim
+  signoff/adc.toml convert --corner ff_cold`` after changing the ``.option`` line in ``cyclic/convert.py``.
+- **Attempt 3.** Shorter runs with the old solver. The model and convert benches fit the model to five held
+  residues in 6.2 us in place of the mdac bench's nine in 8.8 us, the startup run ends at 5 us in place of 8 us,
+  and each offset sample at 3.1 us in place of 3.8 us. Rerun with ``signoff sim signoff/adc.toml model --corner
+  tt``.
+- **Result.** RESULT_PLACEHOLDER
+
 Model bench stopped under the missing-Cs-unit fault
 ---------------------------------------------------
 

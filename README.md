@@ -127,10 +127,10 @@ and `make crossings` run records outside CI from `tb/records.toml`. `make plots`
 | `model/` | `adc_model.sv`, the real-number model around the sequencer |
 | `flow/` | the OpenROAD flow of the sequencer: its script, configuration and constraints |
 | `tb/` | ngspice benches, with `core.inc` the analog core as the block benches use it, and the sequencer's SystemVerilog bench and reset test |
-| `cyclic/` | Python: gm/ID tables, the conversion run, bench figures and their measurement functions |
+| `cyclic/` | Python: gm/ID tables, the conversion run, bench figures and their measurement functions, and the CPU table of `make cost` |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `layout/` | `sha.py`, the gdstk script of the drawn SHA core, with its PCell generator and picture script |
-| `doc/` | datasheet, design review table, design failure notes, crossing table, layout picture |
+| `doc/` | datasheet, design review table, design failure notes, accuracy check of the solver settings, crossing table, layout picture |
 | `tests/` | pytest tests of the measurement code |
 
 ## Simulation settings
@@ -138,8 +138,8 @@ and `make crossings` run records outside CI from `tb/records.toml`. `make plots`
 - Every transient bench and the conversion run start with both supplies ramping from 0 V over 1 us. ngspice's
   `rshunt` of 1 TOhm gives each floating capacitor plate a DC path. Both are in `doc/failures.rst`.
 - The conversion run uses `reltol=1e-4` and `xtrtol=7`, since ngspice otherwise lowers trtol to 1 where an XSPICE
-  device is present. The block benches use `reltol=1e-4`, but for the comparator, clockgen and characterisation
-  decks, which take KLU at `reltol=1e-3`. KLU and looser tolerances stopped the other decks of the whole core in
+  device is present. The block benches use `reltol=1e-4`, but for the comparator and clockgen decks, which take
+  KLU at `reltol=1e-3`. KLU and looser tolerances stopped the other decks of the whole core in
   a NaN at ff_cold, which `doc/accuracy.rst` records with the accuracy check of every change.
 - The model's SHA gain, capacitor ratio and MDAC gain error come from `tb/characterise.sp`, five held residues
   in 6.2 us, which the model and convert benches each run at their corner.

@@ -22,10 +22,10 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Each figure below
 comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, or, where the last
-column says .ci/run, from the clean-clone `.ci/run` of a486ba1 with the extracted SHA. That run passed every row
-at every corner and failed only on the planted missing-Cs-unit fault. Under that fault the model bench stopped
-with an error in place of a failing INL, which the commit after it mends (`doc/failures.rst`).
-The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters that its bench characterises at the same corner from the mdac bench's transient on the extracted SHA and from the noise bench's `.noise` run. The worst column is the worst of the five locked corners.
+column says .ci/run, from the clean-clone `.ci/run` of 780c041 with the extracted SHA, which passed every row at every corner and failed only on the missing-Cs-unit fault, whose
+characterisation run stopped in a NaN at ff_cold. 2260f95 puts that deck back on the old solver, and its
+clean-clone run had not ended when this was written.
+The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters that its bench characterises at the same corner from a short transient of five held residues on the extracted SHA (`tb/characterise.sp`) and from the noise bench's `.noise` run. The worst column is the worst of the five locked corners.
 
 | Row | Limit | tt | Worst (corner) | Bench, source |
 |---|---|---|---|---|
@@ -43,18 +43,18 @@ The INL, DNL, missing-code and SNDR rows come from the real-number model (`model
 | MDAC OTA phase margin, common mode | 45 deg | 77.5 deg | 74.9 deg (ff_hot) | stability, schematic, .ci/run |
 | Start-up to settled bias and common modes | 10 us | 1.68 us | 2.01 us (ss_hot) | startup, drawn SHA, .ci/run |
 | Least non-overlap gap of the clock generator | 2 ns | 3.42 ns | 2.70 ns (ff_cold) | clockgen, schematic, .ci/run |
-| Largest clock generator node beyond a rail | 300 mV | 117 mV | 158 mV (ss_cold) | clockgen, schematic, .ci/run |
-| Comparator resolution at 1 mV overdrive | 6 ns | 1.63 ns | 2.52 ns (ss_hot) | comparator, schematic, .ci/run |
+| Largest clock generator node beyond a rail | 300 mV | 113 mV | 158 mV (ss_cold) | clockgen, schematic, .ci/run |
+| Comparator resolution at 1 mV overdrive | 6 ns | 1.57 ns | 2.43 ns (ss_hot) | comparator, schematic, .ci/run |
 | Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | comparator, schematic, .ci/run |
-| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -36.3 to 38.2 mV | 42.4 mV (ff_hot) | comparator, schematic, .ci/run |
-| Largest inner comparator node beyond a rail (own row) | 300 mV | 226 mV | 260 mV (ff_cold) | comparator, schematic, .ci/run |
-| Comparator kickback on the SHA output | 25 mV | 8.4 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
+| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -36.0 to 38.5 mV | 42.9 mV (ff_hot) | comparator, schematic, .ci/run |
+| Largest inner comparator node beyond a rail (own row) | 300 mV | 225 mV | 257 mV (ff_cold) | comparator, schematic, .ci/run |
+| Comparator kickback on the SHA output | 25 mV | 8.3 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
 | CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
 | H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
-| INL, worst of 32 mismatch draws | 1 LSB | 0.59 LSB | 0.71 LSB (ss_hot) | model with the extracted SHA's gain, .ci/run |
+| INL, worst of 32 mismatch draws | 1 LSB | 0.58 LSB | 0.75 LSB (ss_hot), 0.71 before the short characterisation | model with the extracted SHA's gain, .ci/run |
 | DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, .ci/run |
 | Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, .ci/run |
-| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.38 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
+| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.16 dB | 58.35 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
 | Model against transistors, nine DC inputs | 1 LSB | 0 LSB | 1 LSB (ss_hot) | convert with the model characterised at its corner, .ci/run |
 | Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
@@ -148,15 +148,37 @@ and `make crossings` run records outside CI from `tb/records.toml`. `make plots`
 
 ## CPU time
 
-The nine conversions run as three transients of three, side by side, with reltol 1e-4. Each transient's reset
-ends 0.4 us after the slowest start-up, and it has no warm-up conversion, since the SHA tracks the pins through the
-reset. The startup and offset decks limit the step to 5 ns, as the conversion deck does. The three attempts at the
-aim so far are in `doc/failures.rst`. In `make sweep` on e3d72d2 each of the six transients took 12.5 to 13 min at
-tt, with one other run beside them on the 8 cores.
+We hold the sign-off to a budget of 30 minutes on eight cores and 240 core-minutes of CPU, so that a machine of
+two cores still lands a change within CI's two hours. `.ci/run` prints its own wall time and the CPU time of all
+that it ran at its end. `make cost` tables each bench's ngspice CPU time from the last sign-off.
 
-`make test` runs both sign-offs side by side. The clean-clone `.ci/run` of a486ba1, with an empty HOME, took
-87 min 11 s on the 8 cores, against 94 min 27 s for 0533723 before the three attempts. Its spec stage took 4010 s
-and its fault run 1212 s. Beside the attempts it also runs the model bench and the model's characterisation in the
-conversion bench at every corner, the sequencer's flow, and three faults in place of one. `signoff run
-signoff/sha.toml` ended `SIGNOFF PASS`. The converter's run ended `SIGNOFF FAIL` on the missing-Cs-unit fault alone.
-The 30 minute aim is not met, which stands on `signoff/pending` as ci-time.
+The clean-clone `.ci/run` of 780c041, with an empty HOME and nothing else on the 8 cores, took 4393 s
+(73 min 13 s) of wall time and 33544 s of CPU, 559 core-minutes. Both sign-offs ran side by
+side, with a load near 19. The review's clean clone of the landed tree with the lock copied took 6778 s and 796
+core-minutes. Neither goal is met, and ci-time stays on `signoff/pending`.
+
+| Bench | Before, core-minutes | After, core-minutes | What changed |
+|---|---|---|---|
+| convert: three transients of three conversions and the model's characterisation, 5 corners | 337 | 251.2 | the characterisation is five held residues in 6.2 us in place of the mdac bench's 8.8 us |
+| offset: 30 mismatch samples at tt | 92 | 67.4 | 3.1 us a sample in place of 3.8 us |
+| model: characterisation, noise and the model's draws, 5 corners | 53 | 15.0 | the short characterisation. The Icarus runs of its draws are not counted after |
+| phic_polarity fault (sha): the extracted SHA rerun, 5 corners | 52 | 46.5 | none |
+| sha (sha): the extracted SHA, 5 corners | 49 | 47.3 | none |
+| mdac, 5 corners | 43 | 41.4 | none |
+| missing_cs_unit fault (adc): the model bench rerun, 5 corners | 42 | 12.0 | the short characterisation |
+| startup, 5 corners | 42 | 20.9 | 5 us in place of 8 us |
+| comparator, 155 runs with its 30-sample offset | 25 | 29.1 | KLU at reltol 1e-3. Sampling every 15 s missed most of these short runs before |
+| clockgen, 5 corners | 9 | 7.4 | KLU at reltol 1e-3 |
+| stability and noise, 5 corners | in the rest | 0.9 | none |
+| levels, logic, flow, the addition_sign fault, the tests, signoff and Python | 50 with stability and noise | not counted by `make cost` | |
+| total | 796 | 539 in ngspice, 559 in all | |
+
+"Before" is the review's figure, read from the process table every 15 s. "After" is `make cost` on the clean-clone
+run of 780c041, the CPU of the ngspice processes over 60.
+
+Cheaper solver settings were kept only where `doc/accuracy.rst` shows every figure within a tenth of its margin
+and the bench running at the slow and fast corners. KLU and looser tolerances stopped the decks of the whole core
+in a NaN at ff_cold, and the conversion deck with trapezoidal integration changed a code at ss_hot, so those decks
+keep gear at reltol 1e-4 with Sparse and were only shortened. The nine conversions still run as three transients
+of three, side by side, each with a reset 0.4 us longer than the slowest start-up and no warm-up conversion. The
+three attempts are in `doc/failures.rst`.

@@ -67,8 +67,9 @@ CODE = floor(512 (1 + Vin / Vref)) with Vin = V(INP) - V(INN) and Vref = VREFP -
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, with the typical figure, the worst of the five corners
-and the run that made it. ".ci/run" is the clean-clone `.ci/run` of a486ba1, which passed every row and failed
-only on the planted missing-Cs-unit fault (mended in the next commit). Transistor figures come from the schematics
+and the run that made it. ".ci/run" is the clean-clone `.ci/run` of 780c041, which passed every row at every corner and failed only on the missing-Cs-unit fault, whose
+characterisation run stopped in a NaN at ff_cold. 2260f95 puts that deck back on the old solver, and its
+clean-clone run had not ended when this was written. Transistor figures come from the schematics
 with the extracted SHA core, and INL, DNL, missing codes and SNDR from the real-number model with parameters
 characterised at the same corner. The README gives the same table.
 
@@ -88,18 +89,18 @@ characterised at the same corner. The README gives the same table.
 | MDAC OTA phase margin, common mode | 45 deg | 77.5 deg | 74.9 deg (ff_hot) | stability, schematic, .ci/run |
 | Start-up to settled bias and common modes | 10 us | 1.68 us | 2.01 us (ss_hot) | startup, drawn SHA, .ci/run |
 | Least non-overlap gap of the clock generator | 2 ns | 3.42 ns | 2.70 ns (ff_cold) | clockgen, schematic, .ci/run |
-| Largest clock generator node beyond a rail | 300 mV | 117 mV | 158 mV (ss_cold) | clockgen, schematic, .ci/run |
-| Comparator resolution at 1 mV overdrive | 6 ns | 1.63 ns | 2.52 ns (ss_hot) | comparator, schematic, .ci/run |
+| Largest clock generator node beyond a rail | 300 mV | 113 mV | 158 mV (ss_cold) | clockgen, schematic, .ci/run |
+| Comparator resolution at 1 mV overdrive | 6 ns | 1.57 ns | 2.43 ns (ss_hot) | comparator, schematic, .ci/run |
 | Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | comparator, schematic, .ci/run |
-| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -36.3 to 38.2 mV | 42.4 mV (ff_hot) | comparator, schematic, .ci/run |
-| Largest inner comparator node beyond a rail (own row) | 300 mV | 226 mV | 260 mV (ff_cold) | comparator, schematic, .ci/run |
-| Comparator kickback on the SHA output | 25 mV | 8.4 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
+| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -36.0 to 38.5 mV | 42.9 mV (ff_hot) | comparator, schematic, .ci/run |
+| Largest inner comparator node beyond a rail (own row) | 300 mV | 225 mV | 257 mV (ff_cold) | comparator, schematic, .ci/run |
+| Comparator kickback on the SHA output | 25 mV | 8.3 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
 | CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
 | H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
-| INL, worst of 32 mismatch draws | 1 LSB | 0.59 LSB | 0.71 LSB (ss_hot) | model with the extracted SHA's gain, .ci/run |
+| INL, worst of 32 mismatch draws | 1 LSB | 0.58 LSB | 0.75 LSB (ss_hot), 0.71 before the short characterisation | model with the extracted SHA's gain, .ci/run |
 | DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, .ci/run |
 | Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, .ci/run |
-| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.38 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
+| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.16 dB | 58.35 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
 | Model against transistors, nine DC inputs | 1 LSB | 0 LSB | 1 LSB (ss_hot) | convert with the model characterised at its corner, .ci/run |
 | Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |

@@ -387,7 +387,7 @@ Sign-off over its CPU budget
   residues in 6.2 us in place of the mdac bench's nine in 8.8 us, the startup run ends at 5 us in place of 8 us,
   and each offset sample at 3.1 us in place of 3.8 us. Rerun with ``signoff sim signoff/adc.toml model --corner
   tt``.
-- **Result.** The clean-clone ``.ci/run`` of 780c041 took 4393 s and 559 core-minutes,
+- **Result.** The clean-clone ``.ci/run`` of 2260f95 took 5024 s and 601 core-minutes,
   against 6778 s and 796 core-minutes for the review's clean clone. It stays on ``signoff/pending`` as ci-time.
 
 Model bench stopped under the missing-Cs-unit fault

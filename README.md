@@ -22,9 +22,8 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Each figure below
 comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, or, where the last
-column says .ci/run, from the clean-clone `.ci/run` of 780c041 with the extracted SHA, which passed every row at every corner and failed only on the missing-Cs-unit fault, whose
-characterisation run stopped in a NaN at ff_cold. 2260f95 puts that deck back on the old solver, and its
-clean-clone run had not ended when this was written.
+column says .ci/run, from the clean-clone `.ci/run` of 2260f95 with the extracted SHA, which passed every row at every corner and
+caught every planted fault.
 The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters that its bench characterises at the same corner from a short transient of five held residues on the extracted SHA (`tb/characterise.sp`) and from the noise bench's `.noise` run. The worst column is the worst of the five locked corners.
 
 | Row | Limit | tt | Worst (corner) | Bench, source |
@@ -51,10 +50,10 @@ The INL, DNL, missing-code and SNDR rows come from the real-number model (`model
 | Comparator kickback on the SHA output | 25 mV | 8.3 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
 | CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
 | H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
-| INL, worst of 32 mismatch draws | 1 LSB | 0.58 LSB | 0.75 LSB (ss_hot), 0.71 before the short characterisation | model with the extracted SHA's gain, .ci/run |
+| INL, worst of 32 mismatch draws | 1 LSB | 0.57 LSB | 0.75 LSB (ss_hot), 0.71 before the short characterisation | model with the extracted SHA's gain, .ci/run |
 | DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, .ci/run |
 | Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, .ci/run |
-| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.16 dB | 58.35 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
+| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.47 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
 | Model against transistors, nine DC inputs | 1 LSB | 0 LSB | 1 LSB (ss_hot) | convert with the model characterised at its corner, .ci/run |
 | Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
@@ -152,29 +151,29 @@ We hold the sign-off to a budget of 30 minutes on eight cores and 240 core-minut
 two cores still lands a change within CI's two hours. `.ci/run` prints its own wall time and the CPU time of all
 that it ran at its end. `make cost` tables each bench's ngspice CPU time from the last sign-off.
 
-The clean-clone `.ci/run` of 780c041, with an empty HOME and nothing else on the 8 cores, took 4393 s
-(73 min 13 s) of wall time and 33544 s of CPU, 559 core-minutes. Both sign-offs ran side by
+The clean-clone `.ci/run` of 2260f95, with an empty HOME and nothing else on the 8 cores, took 5024 s
+(83 min 44 s) of wall time and 36055 s of CPU, 601 core-minutes. Both sign-offs ran side by
 side, with a load near 19. The review's clean clone of the landed tree with the lock copied took 6778 s and 796
 core-minutes. Neither goal is met, and ci-time stays on `signoff/pending`.
 
 | Bench | Before, core-minutes | After, core-minutes | What changed |
 |---|---|---|---|
-| convert: three transients of three conversions and the model's characterisation, 5 corners | 337 | 251.2 | the characterisation is five held residues in 6.2 us in place of the mdac bench's 8.8 us |
-| offset: 30 mismatch samples at tt | 92 | 67.4 | 3.1 us a sample in place of 3.8 us |
-| model: characterisation, noise and the model's draws, 5 corners | 53 | 15.0 | the short characterisation. The Icarus runs of its draws are not counted after |
-| phic_polarity fault (sha): the extracted SHA rerun, 5 corners | 52 | 46.5 | none |
-| sha (sha): the extracted SHA, 5 corners | 49 | 47.3 | none |
-| mdac, 5 corners | 43 | 41.4 | none |
-| missing_cs_unit fault (adc): the model bench rerun, 5 corners | 42 | 12.0 | the short characterisation |
-| startup, 5 corners | 42 | 20.9 | 5 us in place of 8 us |
-| comparator, 155 runs with its 30-sample offset | 25 | 29.1 | KLU at reltol 1e-3. Sampling every 15 s missed most of these short runs before |
-| clockgen, 5 corners | 9 | 7.4 | KLU at reltol 1e-3 |
-| stability and noise, 5 corners | in the rest | 0.9 | none |
+| convert: three transients of three conversions and the model's characterisation, 5 corners | 337 | 253.1 | the characterisation is five held residues in 6.2 us in place of the mdac bench's 8.8 us |
+| offset: 30 mismatch samples at tt | 92 | 74.8 | 3.1 us a sample in place of 3.8 us |
+| model: characterisation, noise and the model's draws, 5 corners | 53 | 29.7 | the short characterisation. The Icarus runs of its draws are not counted after |
+| phic_polarity fault (sha): the extracted SHA rerun, 5 corners | 52 | 46.3 | none |
+| sha (sha): the extracted SHA, 5 corners | 49 | 52.3 | none |
+| mdac, 5 corners | 43 | 46.7 | none |
+| missing_cs_unit fault (adc): the model bench rerun, 5 corners | 42 | 23.9 | the short characterisation |
+| startup, 5 corners | 42 | 20.1 | 5 us in place of 8 us |
+| comparator, 155 runs with its 30-sample offset | 25 | 26.7 | KLU at reltol 1e-3. Sampling every 15 s missed most of these short runs before |
+| clockgen, 5 corners | 9 | 7.1 | KLU at reltol 1e-3 |
+| stability and noise, 5 corners | in the rest | 1.0 | none |
 | levels, logic, flow, the addition_sign fault, the tests, signoff and Python | 50 with stability and noise | not counted by `make cost` | |
-| total | 796 | 539 in ngspice, 559 in all | |
+| total | 796 | 582 in ngspice, 601 in all | |
 
 "Before" is the review's figure, read from the process table every 15 s. "After" is `make cost` on the clean-clone
-run of 780c041, the CPU of the ngspice processes over 60.
+run of 2260f95, the CPU of the ngspice processes over 60.
 
 Cheaper solver settings were kept only where `doc/accuracy.rst` shows every figure within a tenth of its margin
 and the bench running at the slow and fast corners. KLU and looser tolerances stopped the decks of the whole core

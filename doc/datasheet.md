@@ -67,9 +67,8 @@ CODE = floor(512 (1 + Vin / Vref)) with Vin = V(INP) - V(INN) and Vref = VREFP -
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, with the typical figure, the worst of the five corners
-and the run that made it. ".ci/run" is the clean-clone `.ci/run` of 780c041, which passed every row at every corner and failed only on the missing-Cs-unit fault, whose
-characterisation run stopped in a NaN at ff_cold. 2260f95 puts that deck back on the old solver, and its
-clean-clone run had not ended when this was written. Transistor figures come from the schematics
+and the run that made it. ".ci/run" is the clean-clone `.ci/run` of 2260f95, which passed every row at every corner and
+caught every planted fault. Transistor figures come from the schematics
 with the extracted SHA core, and INL, DNL, missing codes and SNDR from the real-number model with parameters
 characterised at the same corner. The README gives the same table.
 
@@ -97,10 +96,10 @@ characterised at the same corner. The README gives the same table.
 | Comparator kickback on the SHA output | 25 mV | 8.3 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
 | CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
 | H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
-| INL, worst of 32 mismatch draws | 1 LSB | 0.58 LSB | 0.75 LSB (ss_hot), 0.71 before the short characterisation | model with the extracted SHA's gain, .ci/run |
+| INL, worst of 32 mismatch draws | 1 LSB | 0.57 LSB | 0.75 LSB (ss_hot), 0.71 before the short characterisation | model with the extracted SHA's gain, .ci/run |
 | DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, .ci/run |
 | Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, .ci/run |
-| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.16 dB | 58.35 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
+| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.47 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
 | Model against transistors, nine DC inputs | 1 LSB | 0 LSB | 1 LSB (ss_hot) | convert with the model characterised at its corner, .ci/run |
 | Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |

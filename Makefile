@@ -5,6 +5,7 @@ CONVERT_LOG := build/signoff/adc.sim.convert/spec/convert/tt/command.log
 TABLE := sed -n '/^ *input V/,/^power_mw/p'
 
 .PHONY: convert test pytest signoff cost gmid rtl sweep ripple crossings plots clean
+.PHONY: sha-modes
 
 # CONVERTER AT TYPICAL
 convert: layout
@@ -42,6 +43,16 @@ ripple: layout
 	@$(TABLE) build/signoff/records.sim.steady/spec/steady/tt/command.log
 	signoff sim $(RECORDS) ripple --corner tt
 	@$(TABLE) build/signoff/records.sim.ripple/spec/ripple/tt/command.log
+
+# SHA OFFSET IN BOTH MODES
+# The SHA's held value at zero input with phic and with phic tied low, under the same 30 mismatch seeds at one
+# corner, as mean, sigma and mean +- 3 sigma. JOBS bounds the cores that the 60 runs take.
+CORNER ?= tt
+MODES_RUN := build/signoff/sha_modes.$(CORNER)
+
+sha-modes: layout
+	signoff sim $(RECORDS) sha_phic sha_conventional --corner $(CORNER) $(if $(JOBS),-j $(JOBS)) --out $(MODES_RUN)
+	@$(PYTHON) -m cyclic.modes $(MODES_RUN)/spec/values.csv
 
 # DATASHEET PLOTS
 # The plots need matplotlib, which CI does not install.

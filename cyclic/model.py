@@ -23,8 +23,8 @@ COMPARATOR_SIGMA = math.sqrt(4) * 7e-3 / math.sqrt(4)
 DRAWS = 32
 
 # CHARACTERISATION RUN
-# tb/characterise.sp holds five levels, one every two clocks after eight clocks of start-up.
-CHARACTERISE_FIRST = 8
+# tb/characterise.sp holds five levels, one every two clocks after ten clocks of start-up.
+CHARACTERISE_FIRST = 10
 CHARACTERISE_LEVELS = 5
 
 # RECORDS

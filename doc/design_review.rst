@@ -157,8 +157,8 @@ Review of the drawn SHA, the model and the sign-off run
 -------------------------------------------------------
 
 The landed converter was read as netlists, benches and measurement code, and its sign-off was run on a clean
-clone with the solver's statistics read on a copy of the startup deck. Entry 24 is covered here. The other
-entries of that review are not built yet.
+clone with the solver's statistics read on a copy of the startup deck. Entries 16 to 18, 24 and 25 are covered
+here. Entries 19 to 23 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -168,6 +168,37 @@ entries of that review are not built yet.
      - Severity
      - Fix
      - Covered by
+   * - In both OTAs the folding sources gave no more current than the tail. A fully steered pair emptied one
+       folding node and only the sink slewed the Miller capacitor, so the SHA row at ss_hot was met by what was
+       left of phi1 (0.277 mV at the read, 1.16 mV 17 ns earlier).
+     - critical
+     - Folding sources of 1.3 times the tail and the common-mode pair's share, sinks to match: 45 uA and 25 uA in
+       ota_sha, 60 uA and 35 uA in ota_mdac. The sha and mdac benches print how far the held value and the
+       residue move over the last tenth of their phase, as the rows sha_hold_drift and mdac_residue_drift.
+     - ``sha`` and ``mdac`` at every corner with their drift rows, ``noise`` and ``stability`` at every corner,
+       and the tests of the drift measurement in ``tests/test_benches.py``.
+   * - The sha bench drove the pins over +-0.96 V and the mdac bench held at most +-0.9 V, so neither the rows
+       nor the model's fitted SHA gain, capacitor ratio and MDAC gain error saw the ends of the input range.
+     - critical
+     - Levels of -0.999 V and +0.999 V in the sha bench and held values of -0.999 V and +0.999 V in the mdac
+       bench, and the characterisation's end levels moved out to them. The first level of each is read after ten
+       clocks, once start-up has ended at every corner.
+     - ``sha`` and ``mdac`` at every corner, and the model's characterisation.
+   * - The start-up figure could not fail. Each trace settled against its own last sample, so a node stuck at a
+       rail settled at once.
+     - major
+     - Each output common mode must end within 20 mV of VCM and each bias node within 0.76 to 1.16 V below VDD,
+       or the bench fails. The window showed the SHA's output common mode 22 mV above VCM at ss_hot, which the
+       common-mode sense halves' new length mends (``doc/failures.rst``).
+     - ``startup`` at every corner, and the window tests in ``tests/test_benches.py``.
+   * - The stability bench's operating point converged only by ngspice's transient fallback, and nothing
+       printed the OTAs' output common modes or tail currents there.
+     - major
+     - Nodesets at each OTA node's tt level let Newton solve the operating point as a DC solution at every
+       corner, with gmin stepping finishing ss_cold. The deck prints each OTA's output and input common modes and
+       tail current there, and a post fails the bench when a common mode lies over 50 mV from VCM or a tail
+       over 10 % from its nominal.
+     - ``stability`` at every corner, and the window tests in ``tests/test_benches.py``.
    * - The sign-off took 6330 s in CI against the 7200 s at which a submission is refused and the 30 minute
        aim, and a clean clone 796 core-minutes. Every transient bench simulates the whole core, 77 % of the
        startup deck's time is device evaluation, and 30 % of its time points are rejected. A machine of two

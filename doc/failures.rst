@@ -212,6 +212,25 @@ Common-mode operating point of the stability bench
   All three output common modes now agree within 3 mV. Rerun: ``signoff sim signoff/adc.toml stability --corner
   tt`` (prints sha_output_cm_v, unity_output_cm_v and mdac_output_cm_v).
 
+Operating point of the stability bench by transient fallback
+-------------------------------------------------------------
+
+- **Failed.** The clean-clone sign-off noted that the stability bench's operating point converged only by
+  ngspice's transient fallback. At tt the direct solution, gmin stepping and source stepping all failed, and the
+  fallback's 10 us left the SHA and MDAC inputs at 1.453 V and 1.481 V against outputs at 1.657 V and 1.659 V,
+  on the 10 MOhm paths that close the loops at DC. Every loop gain was taken around that point. This is probably
+  also the input offset that the entry above put down to device current.
+- **Cause.** Gmin stepping follows a branch on which the unity-gain SHA OTA sits with its outputs and inputs near
+  0 V and its first-stage outputs near VDD. The branch exists only while the stepping conductance is about
+  1.3e-7 S or more per node, and the stepping stalls where it ends. Source stepping stalls at about 0.5 % of the
+  supplies. The other corners reached a DC point by gmin or source stepping.
+- **Fix.** The deck sets every OTA node to its tt level with ``.nodeset``. Newton converges directly at tt,
+  ss_hot, ff_cold and ff_hot, and dynamic gmin stepping finishes ss_cold, with the OTAs of the folding-current
+  repair. The bench prints each OTA's output and input common modes and the current in its tail device,
+  and ``cyclic.benches stability`` fails it when a common mode is more than 50 mV from VCM or a tail more than
+  10 % from 30 or 40 uA. An input common mode off VCM is how an unsettled point shows. The phase margins moved by
+  under 0.1 deg. Rerun: ``signoff sim signoff/adc.toml stability --corner tt --samples 0``.
+
 Bent sense resistors longer than drawn
 --------------------------------------
 
@@ -406,3 +425,78 @@ Model bench stopped under the missing-Cs-unit fault
   hit signoff's 60 minute limit there with no verdict for any fault, so the fault's pass in a whole ``.ci/run`` is
   not shown yet.
 
+
+Hold met by what was left of phi1
+---------------------------------
+
+- **Failed.** In review, the SHA's hold error at ss_hot on the schematic was 0.277 mV read at the end of phi1 and
+  1.16 mV read 17 ns earlier. The row was met by settling that was still going on at the read.
+- **Cause.** Each folding source of ota_sha gave 30 uA against a 30 uA tail, 5 uA of it to the common-mode pair,
+  and each sink took 10 uA. A fully steered pair emptied one folding node, and only the 10 uA sink slewed the
+  1.3 pF Miller capacitor. ota_mdac had the same ratio.
+- **Fix.** The folding sources give 1.3 times the tail and the common-mode share, 45 uA in ota_sha and 60 uA in
+  ota_mdac, and the sinks take 25 uA and 35 uA. ``signoff sim signoff/sha.toml sha --corner ss_hot --samples 0``
+  gave a hold error of 0.111 mV over +-0.999 V on the drawn SHA, where a copy of the old SHA with the same end
+  levels gave 0.604 mV in review. Noise rose from 361 to 395 uV at ff_hot, since the sources and sinks carry
+  more current at the same overdrive.
+
+Output common mode above VCM at ss_hot
+--------------------------------------
+
+- **Failed.** Once the startup bench held each output common mode to within 20 mV of VCM, the SHA's ended
+  22.2 mV above it at ss_hot (``signoff sim signoff/adc.toml startup --corner ss_hot --samples 0``).
+- **Cause.** The common-mode sense halves were 10u/1u and the reference halves 40u/4u. At the same current the
+  short device needs more gate voltage, so the loop settled with the outputs above VCM. At the stability bench's
+  operating point the SHA's offset ran from -6.9 mV at ff_cold to +17.2 mV at ss_hot.
+- **Fix.** The sense halves are 20u/2u in both OTAs. The operating-point offsets now lie within -1.7 and +5.9 mV
+  at the five corners, and the startup bench ends with the SHA's common mode 8.3 mV above VCM at ss_hot and
+  8.2 mV at ff_hot.
+
+First level read before start-up ended
+--------------------------------------
+
+- **Failed.** With the sense halves lengthened, the sha bench gave a hold error of 0.665 mV at ss_hot against
+  0.5 mV (``signoff sim signoff/sha.toml sha --corner ss_hot --samples 0``). The first level alone lay 0.59 mV off
+  the fit.
+- **Cause.** The first level was held in clock 9. At ss_hot the common mode settles 2.5 us after the supply ramp,
+  in clock 11, and in clock 8 it still stood 83 mV above VCM.
+- **Fix.** The sha, mdac and characterisation decks read their first level after ten clocks of start-up, which
+  adds two clocks to each run.
+
+Full-scale hold still settling at the end of phi1
+-------------------------------------------------
+
+- **Failed.** The row sha_hold_drift holds the held value's movement over the last tenth of phi1 to 0.05 mV. At
+  ss_hot the +-0.999 V levels still moved 0.098 mV.
+- **Cause.** A full-scale hold starts from the parked output and slews for about 65 ns. It overshoots by 5 mV and
+  settles with a time constant near 10 ns, so the last tenth of the 150 ns phase still sees the tail.
+- **Attempt 1.** The folding currents above. 0.098 mV at ss_hot, rerun with ``signoff sim signoff/sha.toml sha
+  --corner ss_hot --samples 0``.
+- **Attempt 2.** A 40 uA tail in ota_sha with 60 uA folding sources and 35 uA sinks, as in ota_mdac. The drift
+  fell to 0.055 mV, but the noise rose to 399.9 uV at ff_hot against 400 uV, and the overshoot of a full-scale
+  hold grew to 53 mV. Rerun with the same command after setting xm0 to 112u ng=8, xm3 and xm4 to 168u ng=8 and
+  xm9 and xm10 to 98u ng=7 in ``ip/sha.spice`` and ``layout/sha.py``.
+- **Attempt 3.** The common-mode sense halves at 20u/2u (above), which bring the output common mode of a hold
+  nearer VCM. 0.099 mV at ss_hot, no better, with the command of attempt 1.
+- **Result.** The row stays on ``signoff/pending``. A faster hold within the noise limit needs folding sources and
+  sinks of lower transconductance at the same current, which needs more headroom than the sinks have.
+
+Residue moved by the SHA's phic edge
+------------------------------------
+
+- **Failed.** The row mdac_residue_drift holds the residue's movement over the last tenth of phi2, up to the
+  read at the fall of phic, to 0.05 mV. It was 0.188 mV at tt and 0.237 mV at ss_hot.
+- **Cause.** The residue has settled before phic rises. phic then ties the SHA's bottom plates from the OTA's
+  output common mode to VCM, and the step reaches the residue through the hold capacitors. The kick is about
+  0.024 mV for each mV of the SHA's common-mode offset and each volt of residue, and the MDAC's loop removes only
+  part of it in the 8 ns before phic falls. The SHA's common mode in phi2 follows the value it held in phi1, from
+  -4 to +16 mV at tt.
+- **Attempt 1.** The folding currents above. 0.188 mV at tt, rerun with ``signoff sim signoff/adc.toml mdac
+  --corner tt --samples 0``.
+- **Attempt 2.** The common-mode sense halves at 20u/2u (above). 0.137 mV at tt and 0.189 mV at ss_hot, with the
+  residue error down from 0.163 to 0.082 mV at ss_hot.
+- **Attempt 3.** The MDAC's Miller capacitors at 0.9 pF (24.4 um squares) in place of 1.05 pF, so that its loop
+  removes more of the kick. 0.143 mV at tt, no better, and the noise budget has no room for it. Rerun with the
+  command of attempt 1 after changing xccp and xccn in ``ip/mdac.spice``.
+- **Result.** The row stays on ``signoff/pending``. Its cure is a SHA common mode in phi2 within a few mV of VCM
+  whatever the held value, which the switched-capacitor loop does not give today.

@@ -24,14 +24,14 @@ xm0 tailc vbn vss vss sg13_hv_nmos w=84u l=5.6u ng=6 as=20.16p ad=15.96p ps=114.
 xm1a fp vbnc tail vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; takes over the tail below 1 V of input common mode, else unity gain latches low
 xm2a fn vbnc tail vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * FOLDING
-xm3 fp iref vdd vdd sg13_hv_pmos w=84u l=4.2u ng=4 as=22.26p ad=15.96p ps=128.1u pd=85.52u ; 30 uA, long for offset, 5 uA of it for the common-mode pair
-xm4 fn iref vdd vdd sg13_hv_pmos w=84u l=4.2u ng=4 as=22.26p ad=15.96p ps=128.1u pd=85.52u
+xm3 fp iref vdd vdd sg13_hv_pmos w=126u l=4.2u ng=6 as=30.24p ad=23.94p ps=170.9u pd=128.3u ; 45 uA, 1.3 times the tail and the 5 uA of the common-mode pair, so a fully steered pair leaves the cascode on
+xm4 fn iref vdd vdd sg13_hv_pmos w=126u l=4.2u ng=6 as=30.24p ad=23.94p ps=170.9u pd=128.3u
 xm5 o1p vbpc fp vdd sg13_hv_pmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; weak inversion keeps the folding pole high
 xm6 o1n vbpc fn vdd sg13_hv_pmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xm7 o1p vbnc sp vss sg13_hv_nmos w=14u l=0.9u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xm8 o1n vbnc sn vss sg13_hv_nmos w=14u l=0.9u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-xm9 sp vbn vss vss sg13_hv_nmos w=28u l=5.6u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 10 uA sinks, long for offset
-xm10 sn vbn vss vss sg13_hv_nmos w=28u l=5.6u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+xm9 sp vbn vss vss sg13_hv_nmos w=70u l=5.6u ng=5 as=15.4p ad=15.4p ps=86.2u pd=86.2u ; 25 uA sinks, the folding current less half the tail and the common-mode share, long for offset
+xm10 sn vbn vss vss sg13_hv_nmos w=70u l=5.6u ng=5 as=15.4p ad=15.4p ps=86.2u pd=86.2u
 * SECOND STAGE
 xm11 outp o1p vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; gm/ID near 14 at 46 uA for the second pole
 xm12 outn o1n vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
@@ -45,8 +45,8 @@ xccn outn zn cap_cmim w=29.4u l=29.4u
 * COMMON-MODE FEEDBACK
 * The refresh capacitors are charged between vcm and the bias level in phi2 and join the sense capacitors in
 * phi1. The bias level of cmsense is vcm, the reference gate of the pair, so they are charged to zero volts.
-xmcs1 vdd cmgate ctail vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sense half, short to keep its gate small beside the sense capacitors
-xmcs2 vdd cmgate ctail vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcs1 vdd cmgate ctail vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; sense half, half as long as the reference half to keep its gate small beside the sense capacitors. At 1 um its threshold set the output common mode 17 mV above VCM at ss_hot
+xmcs2 vdd cmgate ctail vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmcr1 fp vcm ctail vss sg13_hv_nmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; reference half, long since its mismatch reaches the folding nodes
 xmcr2 fn vcm ctail vss sg13_hv_nmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xmctc ctail vbnc ctailc vss sg13_hv_nmos w=28u l=0.9u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u

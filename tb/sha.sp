@@ -14,16 +14,19 @@ sha: held value over the input range, with and without phic
 vsample sample_lv 0 {vddd}
 vlast last_lv 0 0
 
-* INPUT, ONE LEVEL A CLOCK AFTER 8 CLOCKS OF START-UP
+* INPUT, ONE LEVEL A CLOCK AFTER 10 CLOCKS OF START-UP
+* Eleven levels from -0.999 V to +0.999 V, the ends of the input range.
 * Each level changes a quarter period after the clock rises, while the SHA holds.
 vinp inp_source 0 pwl(
-+ 0 1.1700 3083.330n 1.1700 3084.330n 1.2900 3416.663n 1.2900 3417.663n 1.4100 3749.996n 1.4100
-+ 3750.996n 1.5300 4083.329n 1.5300 4084.329n 1.6500 4416.662n 1.6500 4417.662n 1.7700 4749.995n 1.7700
-+ 4750.995n 1.8900 5083.328n 1.8900 5084.328n 2.0100 5416.661n 2.0100 5417.661n 2.1300)
++ 0 1.1505 3749.996n 1.1505 3750.996n 1.1700 4083.329n 1.1700 4084.329n 1.2900 4416.662n 1.2900
++ 4417.662n 1.4100 4749.995n 1.4100 4750.995n 1.5300 5083.328n 1.5300 5084.328n 1.6500 5416.661n 1.6500
++ 5417.661n 1.7700 5749.994n 1.7700 5750.994n 1.8900 6083.327n 1.8900 6084.327n 2.0100 6416.660n 2.0100
++ 6417.660n 2.1300 6749.993n 2.1300 6750.993n 2.1495)
 vinn inn_source 0 pwl(
-+ 0 2.1300 3083.330n 2.1300 3084.330n 2.0100 3416.663n 2.0100 3417.663n 1.8900 3749.996n 1.8900
-+ 3750.996n 1.7700 4083.329n 1.7700 4084.329n 1.6500 4416.662n 1.6500 4417.662n 1.5300 4749.995n 1.5300
-+ 4750.995n 1.4100 5083.328n 1.4100 5084.328n 1.2900 5416.661n 1.2900 5417.661n 1.1700)
++ 0 2.1495 3749.996n 2.1495 3750.996n 2.1300 4083.329n 2.1300 4084.329n 2.0100 4416.662n 2.0100
++ 4417.662n 1.8900 4749.995n 1.8900 4750.995n 1.7700 5083.328n 1.7700 5084.328n 1.6500 5416.661n 1.6500
++ 5417.661n 1.5300 5749.994n 1.5300 5750.994n 1.4100 6083.327n 1.4100 6084.327n 1.2900 6416.660n 1.2900
++ 6417.660n 1.1700 6749.993n 1.1700 6750.993n 1.1505)
 
 * CONVENTIONAL SHA
 * The same SHA with phic tied low, with its own bias and an MDAC as its load.
@@ -36,9 +39,9 @@ xmdac_conventional vdd 0 iref_mdac_conventional conventional_p conventional_n sp
 + phi1 phi1_b phi1e phi1e_b phi2 phi2_b 0 vdd vdd 0 mdac
 
 .control
-save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n)
-tran 1n 6.1u
-wrdata sha.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n)
+save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n) v(phi1)
+tran 1n 7.5u
+wrdata sha.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(conventional_p) v(conventional_n) v(phi1)
 * CPU TIME
 * ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.
 shell cat /proc/$$/stat

@@ -133,8 +133,40 @@ xbreak_mdac break_mdac_a break_mdac_b 0 rppd w=0.5u l=1u b=0
 vbreak_mdac_a break_mdac_a 0 dc 1.65 ac 1
 vbreak_mdac_b break_mdac_b 0 dc 1.65
 
+* OPERATING POINT
+* ngspice's own aids miss this point at tt. Gmin stepping follows a branch on which the unity-gain SHA sits with its
+* outputs near 0 V until that branch ends, source stepping stalls below 1 % of the supplies, and the transient
+* fallback stops after 10 us with the 10 MOhm input paths still 0.2 V short. So every OTA node starts at its tt
+* level, rounded to 10 mV. Newton converges at tt from guesses up to 50 mV off, and gmin or source stepping
+* finishes the other corners where it does not. With the folding currents raised by half it still converges.
+.nodeset v(sha_inp)=1.66 v(sha_inn)=1.66 v(sha_outp)=1.66 v(sha_outn)=1.66 v(sha_op)=1.66 v(sha_on)=1.66
+.nodeset v(xsha.cmsense)=1.66 v(xsha.cmgate)=1.66 v(xsha.refreshp_out)=1.66 v(xsha.refreshp_sense)=1.66
+.nodeset v(xsha.refreshn_out)=1.66 v(xsha.refreshn_sense)=1.66
+.nodeset v(iref_sha)={vdd-0.98} v(xsha.pref)={vdd-0.4} v(xsha.pbn)={vdd-0.4} v(xsha.vbpc)={vdd-1.23}
+.nodeset v(xsha.vbn)=0.78 v(xsha.nbn)=0.29 v(xsha.vbnc)=1.08 v(xsha.vbs)=0.78
+.nodeset v(xsha.fp)={vdd-0.4} v(xsha.fn)={vdd-0.4} v(xsha.tail)=0.83 v(xsha.tailc)=0.29
+.nodeset v(xsha.sp)=0.29 v(xsha.sn)=0.29 v(xsha.ctail)=0.79 v(xsha.ctailc)=0.29
+.nodeset v(xsha.o1p)=0.69 v(xsha.o1n)=0.69 v(xsha.zp)=0.69 v(xsha.zn)=0.69
+.nodeset v(unity_inp)=1.66 v(unity_inn)=1.66 v(unity_outp)=1.66 v(unity_outn)=1.66 v(unity_op)=1.66 v(unity_on)=1.66
+.nodeset v(xunity.cmsense)=1.66 v(xunity.cmgate)=1.66 v(xunity.refreshp_out)=1.66 v(xunity.refreshp_sense)=1.66
+.nodeset v(xunity.refreshn_out)=1.66 v(xunity.refreshn_sense)=1.66
+.nodeset v(iref_unity)={vdd-0.98} v(xunity.pref)={vdd-0.4} v(xunity.pbn)={vdd-0.4} v(xunity.vbpc)={vdd-1.23}
+.nodeset v(xunity.vbn)=0.78 v(xunity.nbn)=0.29 v(xunity.vbnc)=1.08 v(xunity.vbs)=0.78
+.nodeset v(xunity.fp)={vdd-0.4} v(xunity.fn)={vdd-0.4} v(xunity.tail)=0.83 v(xunity.tailc)=0.29
+.nodeset v(xunity.sp)=0.29 v(xunity.sn)=0.29 v(xunity.ctail)=0.79 v(xunity.ctailc)=0.29
+.nodeset v(xunity.o1p)=0.69 v(xunity.o1n)=0.69 v(xunity.zp)=0.69 v(xunity.zn)=0.69
+.nodeset v(mdac_inp)=1.66 v(mdac_inn)=1.66 v(mdac_outp)=1.66 v(mdac_outn)=1.66 v(mdac_op)=1.66 v(mdac_on)=1.66
+.nodeset v(xmdac.cmsense)=1.66 v(xmdac.cmgate)=1.66 v(xmdac.refreshp_out)=1.66 v(xmdac.refreshp_sense)=1.66
+.nodeset v(xmdac.refreshn_out)=1.66 v(xmdac.refreshn_sense)=1.66
+.nodeset v(iref_mdac)={vdd-0.98} v(xmdac.pref)={vdd-0.4} v(xmdac.pbn)={vdd-0.4} v(xmdac.vbpc)={vdd-1.23}
+.nodeset v(xmdac.vbn)=0.78 v(xmdac.nbn)=0.29 v(xmdac.vbnc)=1.08 v(xmdac.vbs)=0.78
+.nodeset v(xmdac.fp)={vdd-0.4} v(xmdac.fn)={vdd-0.4} v(xmdac.tail)=0.83 v(xmdac.tailc)=0.29
+.nodeset v(xmdac.sp)=0.29 v(xmdac.sn)=0.29 v(xmdac.ctail)=0.79 v(xmdac.ctailc)=0.29
+.nodeset v(xmdac.o1p)=0.69 v(xmdac.o1n)=0.69 v(xmdac.zp)=0.69 v(xmdac.zn)=0.69
+
 .control
 save sha_outp sha_outn unity_outp unity_outn mdac_outp mdac_outn xsha.cmsense xunity.cmsense xmdac.cmsense
++ sha_inp sha_inn unity_inp unity_inn mdac_inp mdac_inn
 + vsha_p#branch vsha_n#branch vunity_p#branch vunity_n#branch vmdac_p#branch vmdac_n#branch
 + vsha_cm#branch vunity_cm#branch vmdac_cm#branch vbreak_sha_b#branch vbreak_unity_b#branch vbreak_mdac_b#branch
 op
@@ -150,7 +182,18 @@ alter vbreak_mdac_b dc = $&level_mdac
 let sha_output_cm_v = (v(sha_outp) + v(sha_outn)) / 2
 let unity_output_cm_v = (v(unity_outp) + v(unity_outn)) / 2
 let mdac_output_cm_v = (v(mdac_outp) + v(mdac_outn)) / 2
-print sha_output_cm_v unity_output_cm_v mdac_output_cm_v
+let sha_input_cm_v = (v(sha_inp) + v(sha_inn)) / 2
+let unity_input_cm_v = (v(unity_inp) + v(unity_inn)) / 2
+let mdac_input_cm_v = (v(mdac_inp) + v(mdac_inn)) / 2
+* signoff renumbers only its own cells, and these OTAs come from the deck's includes, so each tail current is read
+* from its tail device xm0 by the kit's name for the transistor inside sg13_hv_nmos.
+let sha_tail_ua = @n.xsha.xm0.nsg13_hv_nmos[ids] * 1e6
+let unity_tail_ua = @n.xunity.xm0.nsg13_hv_nmos[ids] * 1e6
+let mdac_tail_ua = @n.xmdac.xm0.nsg13_hv_nmos[ids] * 1e6
+print sha_output_cm_v unity_output_cm_v mdac_output_cm_v sha_input_cm_v unity_input_cm_v mdac_input_cm_v
+print sha_tail_ua unity_tail_ua mdac_tail_ua
+print sha_output_cm_v unity_output_cm_v mdac_output_cm_v sha_input_cm_v unity_input_cm_v mdac_input_cm_v
++ sha_tail_ua unity_tail_ua mdac_tail_ua > operating_point.txt
 * voltage injection
 alter vsha_p acmag=1
 alter vsha_n acmag=1

@@ -114,7 +114,10 @@ line that every ngspice run prints at its end (`cyclic/cost.py`). The levels ben
 control block and prints none.
 
 `make gmid` rebuilds the gm/ID table in `cyclic/gmid_table.csv` from ngspice sweeps. `make sweep`, `make ripple`
-and `make crossings` run records outside CI from `tb/records.toml`. `make plots` writes the datasheet's plots in
+and `make crossings` run records outside CI from `tb/records.toml`. `make sha-modes CORNER=tt` runs the SHA's held
+value at zero input with phic and with phic tied low under the same 30 mismatch seeds, and prints mean, sigma and
+mean +- 3 sigma of each. The two decks differ only in what drives the phic pins, so one seed gives both the same
+device draws. `make plots` writes the datasheet's plots in
 `doc/` from a conversion of +0.5 V and a model run at tt, and needs matplotlib, which CI does not install.
 
 ## Layout of the repository
@@ -141,7 +144,11 @@ and `make crossings` run records outside CI from `tb/records.toml`. `make plots`
   KLU at `reltol=1e-3`. KLU and looser tolerances stopped the other decks of the whole core in
   a NaN at ff_cold, which `doc/accuracy.rst` records with the accuracy check of every change.
 - The model's SHA gain, capacitor ratio and MDAC gain error come from `tb/characterise.sp`, five held residues
-  in 6.2 us, which the model and convert benches each run at their corner.
+  from -0.999 V to +0.999 V in 6.9 us, which the model and convert benches each run at their corner.
+- The sha, mdac and characterisation decks read their first level after ten clocks, since the common modes
+  settle 2.5 us after the supply ramp at the slow corners.
+- The stability bench starts Newton from nodesets at each OTA node's tt level, so its operating point is a DC
+  solution at every corner, and its post fails the bench when a common mode or tail current leaves its window.
 - Noise is an estimate. ngspice has no periodic noise analysis, so `noise` adds kT/C of the sampling capacitors to
   the integrated `.noise` output of each OTA in its hold or amplify configuration.
 

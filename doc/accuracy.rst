@@ -301,3 +301,28 @@ We did not find the cause in this work. The decks of the whole core therefore ke
 every corner before: gear at reltol 1e-4 with Sparse, and the sha deck's
 1 ns step cap. Rerun the stops with ``signoff sim signoff/adc.toml startup --corner ff_cold`` after setting
 ``.option klu reltol=1e-3`` in ``tb/startup.sp``.
+
+Longer mdac deck at ff_cold
+---------------------------
+
+With held values out to +-0.999 V and ten clocks of start-up, the mdac deck runs to 10.8 us. At ff_cold, with
+gear at 1e-4, Sparse and the 1 ns print step as its step cap, it stopped with "Timestep too small" at 9.17 us,
+4 ns after the clock fell, naming vrefp. We reran the deck that signoff wrote with one change each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Variant
+     - Result
+   * - ``.option klu``
+     - "Timestep too small" at 9.84 us, naming vcm (rejected)
+   * - reltol 5e-5
+     - "Timestep too small" at 9.17 us, as before (rejected)
+   * - step cap 0.7 ns
+     - completed, residue error 0.1167 mV and drift 0.0817 mV, 603 s of CPU
+   * - print step and step cap 0.5 ns
+     - completed, residue error 0.1160 mV and drift 0.0812 mV, 645 s of CPU
+
+The deck takes the 0.7 ns cap, whose figures lie within 1 uV of the 0.5 ns run. The cause of the stop is not
+found, so a change to the deck or the circuit can bring it back elsewhere.

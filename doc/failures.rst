@@ -500,3 +500,14 @@ Residue moved by the SHA's phic edge
   command of attempt 1 after changing xccp and xccn in ``ip/mdac.spice``.
 - **Result.** The row stays on ``signoff/pending``. Its cure is a SHA common mode in phi2 within a few mV of VCM
   whatever the held value, which the switched-capacitor loop does not give today.
+
+Longer mdac deck stopped at ff_cold
+-----------------------------------
+
+- **Failed.** With held values out to +-0.999 V and ten clocks of start-up, ``signoff sim signoff/adc.toml mdac
+  --corner ff_cold --samples 0`` stopped with "Timestep too small" at 9.17 us, 4 ns after the clock fell, naming
+  vrefp. The deck's old 8.8 us had never reached that time.
+- **Cause.** Not found. It is the stop of the whole-core decks that ``doc/accuracy.rst`` records, which KLU and a
+  tighter reltol only move.
+- **Fix.** The deck caps the step at 0.7 ns in place of the 1 ns print step. It then runs through at ff_cold with
+  figures within 1 uV of a 0.5 ns run, for about the same CPU time.

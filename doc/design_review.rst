@@ -175,6 +175,8 @@ here. Entries 19 to 23 are not built yet.
      - Folding sources of 1.3 times the tail and the common-mode pair's share, sinks to match: 45 uA and 25 uA in
        ota_sha, 60 uA and 35 uA in ota_mdac. The sha and mdac benches print how far the held value and the
        residue move over the last tenth of their phase, as the rows sha_hold_drift and mdac_residue_drift.
+       Both drift rows are still missed, the hold's at ss_hot and the residue's at every corner, and stand on
+       ``signoff/pending`` with their attempts in ``doc/failures.rst``.
      - ``sha`` and ``mdac`` at every corner with their drift rows, ``noise`` and ``stability`` at every corner,
        and the tests of the drift measurement in ``tests/test_benches.py``.
    * - The sha bench drove the pins over +-0.96 V and the mdac bench held at most +-0.9 V, so neither the rows

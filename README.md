@@ -68,7 +68,8 @@ does; its time is below.
 ### Records outside CI
 
 These ran once outside CI with the extracted SHA. `make sweep` ran on the circuit and deck of e3d72d2, the
-others on the circuit of 06d9d08, before the sequencer tracked the pins in unused clocks.
+others but `make sha-modes` on the circuit of 06d9d08, before the sequencer tracked the pins in unused clocks. None
+of those was rerun on the OTAs of 08e00b8.
 
 `make sweep` converted eighteen DC inputs at tt in six transients of three, with +1.3 V and -1.3 V each followed by
 a normal input. No transient stopped, and every code lies within 0.539 LSB of its input, the conversions after
@@ -93,6 +94,25 @@ code of the three ripple-free conversions, so the spread and the shift are 0 LSB
 and with the passives at the opposite corner to the transistors, and two whole conversions at ss and -40 C with
 VDD and VDDD at opposite limits. Every row was met at every point, and both conversions gave 0.232 LSB.
 `doc/crossings.rst` has the table.
+
+`make sha-modes` ran the SHA's held value at zero input, with phic and with phic tied low, under the same 30
+mismatch seeds on the circuit of 08e00b8 (`make sha-modes CORNER=C JOBS=4`, the extracted SHA core with the
+schematic bias block, clock generator and level shifters). Each sample takes about 70 s of CPU. No limit applies
+to either mode alone. The converter's offset row, 8 LSB or 15.6 mV, holds the whole core.
+
+| Corner | With phic, mean | With phic, sigma | With phic, mean +- 3 sigma | Phic tied low, mean | Phic tied low, sigma | Phic tied low, mean +- 3 sigma |
+|---|---|---|---|---|---|---|
+| tt | 0.264 mV | 1.367 mV | -3.835 to 4.364 mV | 0.078 mV | 0.033 mV | -0.022 to 0.177 mV |
+| ss_hot | 0.282 mV | 1.247 mV | -3.460 to 4.024 mV | 0.095 mV | 0.056 mV | -0.074 to 0.264 mV |
+| ff_cold | 0.250 mV | 1.446 mV | -4.087 to 4.587 mV | 0.064 mV | 0.034 mV | -0.039 to 0.167 mV |
+
+With phic the OTA's own offset stays in the held value, scaled by 1 + Cp/Ch, while the conventional mode stores
+it on the hold capacitors in unity gain and cancels it, so its sigma is 22 to 42 times smaller. What phic buys
+is a stored charge that depends neither on the OTA's virtual ground nor on the charge that the auto-zero switches
+release. At over 95 dB of OTA gain the virtual-ground error is a few uV, so here phic buys no accuracy, and the
+conventional mode has the lower hold error at every corner as well. We keep the phic pins because the
+specification names the phic SHA, and tying them low gives the conventional mode from the same cell. The
+converter's offset row carries the phic SHA's offset.
 
 ## Use
 

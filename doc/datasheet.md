@@ -128,8 +128,20 @@ phic makes the stored charge Ch (Vin - VCM) independent of the OTA's virtual gro
 auto-zero switches release as they open. With over 100 dB of OTA gain both effects are small, and the conventional
 mode gives the lower hold error at every corner, since it also stores the OTA's own offset on the hold capacitors and
 cancels it, which phic does not. We keep the phic port because it is the technique that the specification names,
-and the offset row carries its offset. The offsets of both modes under the same 30 seeds are not run yet and stand
-on `signoff/pending`.
+and the offset row carries its offset. Tying phic and phic_b low gives the conventional mode from the same cell.
+
+The held value at zero input in both modes under the same 30 mismatch seeds comes from `make sha-modes` on the
+circuit of 08e00b8, the extracted SHA core with the schematic bias block, clock generator and level shifters.
+
+| Corner | With phic, mean | With phic, sigma | With phic, mean +- 3 sigma | Phic tied low, mean | Phic tied low, sigma | Phic tied low, mean +- 3 sigma |
+|---|---|---|---|---|---|---|
+| tt | 0.264 mV | 1.367 mV | -3.835 to 4.364 mV | 0.078 mV | 0.033 mV | -0.022 to 0.177 mV |
+| ss_hot | 0.282 mV | 1.247 mV | -3.460 to 4.024 mV | 0.095 mV | 0.056 mV | -0.074 to 0.264 mV |
+| ff_cold | 0.250 mV | 1.446 mV | -4.087 to 4.587 mV | 0.064 mV | 0.034 mV | -0.039 to 0.167 mV |
+
+With phic the OTA's offset stays in the held value, and its sigma is 22 to 42 times that of the conventional mode.
+At over 95 dB of OTA gain the virtual-ground error that phic removes is a few uV, so phic buys no accuracy here.
+The phic SHA's 4.6 mV at worst is 2.3 LSB of the converter's 8 LSB offset limit.
 
 ## Timing
 

@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from cyclic import measure
+from cyclic import measure, model
+from cyclic.simulation import ROOT, SimulationError, check_setup, ngspice_failed
 
-ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 3e6
 RESET_END = 10 * PERIOD + PERIOD / 4   # 0.4 us longer than the slowest start-up, 2.01 us after the 1 us ramp
 FIRST_START = math.ceil(RESET_END / PERIOD)   # the first clock rise after reset, which starts the first conversion
@@ -186,27 +186,6 @@ def groups(inputs):
     return [list(inputs[k:k + CONVERSIONS]) for k in range(0, len(inputs), CONVERSIONS)]
 
 
-def check_setup(environment):
-    """The files and the kit that a run needs, before any simulation starts."""
-    kit = environment.get("PDK", "ihp-sg13g2")
-    if not (Path(environment.get("PDK_ROOT", "")) / kit).is_dir():
-        raise ConvertError(f"kit {kit} is not in PDK_ROOT ({environment.get('PDK_ROOT', 'unset')})")
-    if not (Path(environment["PDK_ROOT"]) / kit / "libs.tech/ngspice/models/cornerMOShv.lib").is_file():
-        raise ConvertError(f"kit {kit} has no sg13_hv models for ngspice")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if name not in environment:
-            raise ConvertError(f"{name} is not set: run the bench through signoff")
-        if not Path(environment[name]).exists():
-            raise ConvertError(f"{name} names {environment[name]}, which does not exist")
-    for path in (ROOT / "rtl/sequencer.sv", ROOT / "ip/adc.spice", ROOT / "ip/core.spice"):
-        if not path.is_file():
-            raise ConvertError(f"{path} is missing")
-
-
-def ngspice_failed(returncode, output):
-    return bool(returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output))
-
-
 def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None, waves=False):
     """Run every group of inputs as its own transient, side by side, one ngspice thread each. Returns the codes in
     the order of the inputs and the mean power over the measured conversions."""
@@ -252,7 +231,6 @@ def main(argv=None):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # The model's characterisation at this corner runs beside the conversion transients.
-    from cyclic import model
     with ThreadPoolExecutor(1) as pool:
         characterised = pool.submit(model.characterise, folder / "model", header, netlist, vdd,
                                     float(os.environ["SIGNOFF_TEMP"]), False)
@@ -271,6 +249,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (ConvertError, measure.MeasureError, subprocess.CalledProcessError, KeyError, ValueError, RuntimeError) as error:
+    except (ConvertError, SimulationError, model.ModelError, measure.MeasureError, subprocess.CalledProcessError, KeyError, ValueError, RuntimeError) as error:
         print(f"convert: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from cyclic import benches, convert, linearity, measure
+from cyclic import benches, linearity, measure
 from cyclic.measure import MeasureError
+from cyclic.simulation import ROOT, SimulationError, block_deck, check_setup, ngspice_failed
 
-ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["tb/model_bench.sv", "model/adc_model.sv", "rtl/sequencer.sv"]
 
 # MISMATCH FROM THE KIT
@@ -40,23 +40,13 @@ class ModelError(RuntimeError):
 
 # CHARACTERISATION
 
-def block_deck(bench, header, netlist):
-    """A block bench from tb/ on the netlist of this run: its includes give way to the header, the netlist and,
-    where the deck uses it, the analog core. Other lines are the bench's own."""
-    lines = (ROOT / "tb" / bench).read_text().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    uses_core = any("core.inc" in line for line in lines)
-    includes = [f".include {header}", f".include {netlist}"] + ([f".include {ROOT / 'tb/core.inc'}"] if uses_core else [])
-    return "\n".join([lines[0]] + includes + body) + "\n"
-
-
 def simulate(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / "run.log").read_text(errors="replace")
-    if convert.ngspice_failed(result.returncode, output):
+    if ngspice_failed(result.returncode, output):
         raise ModelError(f"ngspice failed (exit {result.returncode}); see {folder / 'run.log'}")
 
 
@@ -188,7 +178,7 @@ def figures(program, folder, parameters):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the real-number model with parameters characterised at one corner")
     parser.parse_args(argv)
-    convert.check_setup(os.environ)
+    check_setup(os.environ)
     folder = Path(os.environ["SIGNOFF_DIR"])
     parameters = characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                               float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
@@ -201,7 +191,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, MeasureError, linearity.LinearityError, convert.ConvertError, subprocess.CalledProcessError,
+    except (ModelError, MeasureError, linearity.LinearityError, SimulationError, subprocess.CalledProcessError,
             KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

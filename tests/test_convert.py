@@ -1,3 +1,4 @@
+import ast
 import os
 import subprocess
 import sys
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cyclic import convert
+from cyclic import convert, simulation
 from cyclic.convert import ConvertError, PERIOD, ROOT
 
 
@@ -91,7 +92,7 @@ def _run(environment):
 
 
 def test_setup_accepts_the_kit_and_its_files(tmp_path):
-    convert.check_setup(_environment(tmp_path))
+    simulation.check_setup(_environment(tmp_path))
 
 
 def test_convert_stops_on_a_wrong_kit(tmp_path):
@@ -118,3 +119,24 @@ def test_ripple_phase_carries_on_from_group_to_group():
     # three conversions of 4 us are 12.3336 ripple cycles at 1.0278 MHz, so each group starts 0.3336 cycle later
     assert convert.supply(3.3, (0.1, 1.0278e6), 1).endswith("sin(0 0.1 1027800.0 0 0 120.096)")
     assert convert.supply(3.3, (0.1, 1.0278e6), 2).endswith("sin(0 0.1 1027800.0 0 0 240.192)")
+
+
+def _imports(module):
+    tree = ast.parse((ROOT / "cyclic" / f"{module}.py").read_text())
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.module == "cyclic":
+            found |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("cyclic."):
+            found.add(node.module.split(".")[1])
+    return found
+
+
+def test_model_and_convert_share_helpers_without_a_circle():
+    assert "simulation" in _imports("convert") and "simulation" in _imports("model")
+    assert "convert" not in _imports("model")
+    assert not _imports("simulation")
+
+
+def test_import_reader_sees_both_forms(tmp_path):
+    assert {"model", "measure", "simulation"} <= _imports("convert")

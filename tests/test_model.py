@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cyclic import model
+from cyclic import model, simulation
 from cyclic.model import ModelError
 
 
@@ -51,12 +51,12 @@ def test_draws_are_fixed_and_spread_as_the_kit_says():
 
 
 def test_block_deck_swaps_includes_for_the_run_netlist():
-    deck = model.block_deck("mdac.sp", "/run/header.spice", "/run/cells.spice")
+    deck = simulation.block_deck("mdac.sp", "/run/header.spice", "/run/cells.spice")
     lines = deck.splitlines()
     assert lines[0].startswith("mdac:")
     assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice", f".include {model.ROOT / 'tb/core.inc'}"]
     assert not any(line.startswith(".include ../") for line in lines)
-    assert "core.inc" not in model.block_deck("noise.sp", "h", "n")
+    assert "core.inc" not in simulation.block_deck("noise.sp", "h", "n")
 
 
 def test_model_converts_with_ideal_parameters(tmp_path):

@@ -26,22 +26,22 @@ xdut vdd 0 clk sample last phi1 phi1_b phi1e phi1e_b lat lat_b phi2 phi2_b phi2e
 + park park_b phi2s phi2s_b phi2f phi2f_b lastq lastq_b clockgen
 
 * LOADS AS IN THE CONVERTER
-* Switch gates of sha, mdac and the two comparators, all at L = 0.45 um, with their channels at VCM, and the wire
-* loads of adc.spice. The decode gates of the MDAC on phi2 are split by type, their pmos sources at vdd.
+* Every gate that each phase drives in the converter, all at L = 0.45 um, with the switch channels at VCM, and the
+* wire loads of core.spice. The decode gates of the MDAC on phi2 are split by type, their pmos sources at vdd.
 vcm cm_source 0 1.65
 rcm cm_source cm 10
-* phi1: SHA flip-around 2 x 8 um, MDAC sampling 4 x 4 um and output reset 2 x 2 um
-xg_phi1 cm phi1 cm 0 sg13_hv_nmos w=36u l=0.45u ng=4 as=12.24p ad=12.24p ps=72.68u pd=72.68u
-xg_phi1_b cm phi1_b cm vdd sg13_hv_pmos w=72u l=0.45u ng=8 as=24.48p ad=24.48p ps=144.7u pd=144.7u
+* phi1: SHA flip-around 2 x 8 um, MDAC sampling 4 x 4 um, output reset 2 x 2 um and CMFB 8 x 1 um
+xg_phi1 cm phi1 cm 0 sg13_hv_nmos w=44u l=0.45u ng=5 as=14.96p ad=14.96p ps=88.68u pd=88.68u
+xg_phi1_b cm phi1_b cm vdd sg13_hv_pmos w=88u l=0.45u ng=10 as=29.92p ad=29.92p ps=176.7u pd=176.7u
 xw_phi1 phi1 0 cparasitic c=60f
 xw_phi1_b phi1_b 0 cparasitic c=60f
 * phi1e: MDAC bottom plates 2 x 4 um
 xg_phi1e cm phi1e cm 0 sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xg_phi1e_b cm phi1e_b cm vdd sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* phi2: MDAC feedback 2 x 8 um, decode nmos 2 + 2 + 3 um and pmos 3 x 2 um
-xg_phi2 cm phi2 cm 0 sg13_hv_nmos w=23u l=0.45u ng=3 as=7.82p ad=7.82p ps=46.68u pd=46.68u
+* phi2: MDAC feedback 2 x 8 um, decode nmos 2 + 2 + 3 um and pmos 3 x 2 um, CMFB 8 x 1 um
+xg_phi2 cm phi2 cm 0 sg13_hv_nmos w=31u l=0.45u ng=4 as=10.54p ad=10.54p ps=62.68u pd=62.68u
 xg_phi2_decode vdd phi2 vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xg_phi2_b cm phi2_b cm vdd sg13_hv_pmos w=32u l=0.45u ng=4 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xg_phi2_b cm phi2_b cm vdd sg13_hv_pmos w=48u l=0.45u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
 xw_phi2 phi2 0 cparasitic c=60f
 xw_phi2_b phi2_b 0 cparasitic c=60f
 * phi2e: SHA unity-gain switches 2 x 2 um
@@ -58,9 +58,9 @@ xg_phi2s cm phi2s cm 0 sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=5.44p ps=32.6
 xg_phi2s_b cm phi2s_b cm vdd sg13_hv_pmos w=32u l=0.45u ng=4 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xg_phi2f cm phi2f cm 0 sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xg_phi2f_b cm phi2f_b cm vdd sg13_hv_pmos w=32u l=0.45u ng=4 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-* lat: clock nmos 2 x 2 um and reset pmos 2 x 1 um in each comparator; lat_b has no load
-xg_lat cm lat cm 0 sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xg_lat_reset vdd lat vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* lat: the inverter at the clock input of each comparator, 1 um nmos and 2 um pmos; lat_b has no load
+xg_lat lat_load lat 0 0 sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xg_lat_p lat_load lat vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * lastq and lastq_b: threshold select of cmp_hi, 2 x 2 um nmos and 2 x 4 um pmos on each
 xg_lastq cm lastq cm 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xg_lastq_p cm lastq cm vdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -151,6 +151,38 @@ meas tran gap_phi2s_fall trig v(phic) val=$&half fall=1 td=600n targ v(phi2s) va
 meas tran gap_phi2f_fall trig v(phic) val=$&half fall=1 td=900n targ v(phi2f) val=$&half fall=1 td=900n
 meas tran gap_phi2s_b_rise trig v(phic_b) val=$&half rise=1 td=600n targ v(phi2s_b) val=$&half rise=1 td=600n
 meas tran gap_phi2f_b_rise trig v(phic_b) val=$&half rise=1 td=900n targ v(phi2f_b) val=$&half rise=1 td=900n
+* COMPLEMENT GAPS
+* Each driver makes the bare phase one inverter before its complement, so a pmos half turns off after its nmos
+* half. Each pmos half must be off before the next phase's switches turn on, and off before the later phase opens.
+meas tran phi2e_b_rise trig v(clk) val=$&half rise=1 td=600n targ v(phi2e_b) val=$&half rise=1 td=600n
+meas tran phic_b_fall trig v(clk) val=$&half rise=1 td=600n targ v(phic_b) val=$&half fall=1 td=600n
+meas tran phic_b_rise trig v(clk) val=$&half rise=1 td=600n targ v(phic_b) val=$&half rise=1 td=600n
+meas tran phi2_b_rise trig v(clk) val=$&half rise=1 td=600n targ v(phi2_b) val=$&half rise=1 td=600n
+meas tran phi1_b_fall trig v(clk) val=$&half rise=1 td=600n targ v(phi1_b) val=$&half fall=1 td=600n
+meas tran phi1e_b_rise trig v(clk) val=$&half fall=1 td=800n targ v(phi1e_b) val=$&half rise=1 td=800n
+meas tran phi1_b_rise trig v(clk) val=$&half fall=1 td=800n targ v(phi1_b) val=$&half rise=1 td=800n
+meas tran phi2_b_fall trig v(clk) val=$&half fall=1 td=800n targ v(phi2_b) val=$&half fall=1 td=800n
+meas tran gap_phi2s_fall_b trig v(phic_b) val=$&half rise=1 td=600n targ v(phi2s) val=$&half fall=1 td=600n
+meas tran gap_phi2f_fall_b trig v(phic_b) val=$&half rise=1 td=900n targ v(phi2f) val=$&half fall=1 td=900n
+let gap_phic_on_b = phic_b_fall - phi2e_b_rise
+let gap_phic_rise_b = phic_rise - phi2e_b_rise
+let gap_phic_b_fall = phic_b_fall - phi2e_fall
+let gap_phi2_fall_b = phi2_fall - phic_b_rise
+let gap_phi2_b_rise = phi2_b_rise - phic_b_rise
+let gap_phi1_on_b = phi1_b_fall - phi2_b_rise
+let gap_phi1_rise_b = phi1_rise - phi2_b_rise
+let gap_phi1_b_fall = phi1_b_fall - phi2_fall
+let gap_lat_rise_b = lat_rise - phi1e_b_rise
+let gap_phi2_on_b = phi2_b_fall - phi1_b_rise
+let gap_phi2_rise_b = phi2_rise - phi1_b_rise
+let gap_phi2_b_fall = phi2_b_fall - phi1_fall
+compose complement_gaps values $&gap_phic_on_b $&gap_phic_rise_b $&gap_phic_b_fall $&gap_phi2_fall_b $&gap_phi2_b_rise $&gap_phi1_on_b $&gap_phi1_rise_b $&gap_phi1_b_fall $&gap_lat_rise_b $&gap_phi2_on_b $&gap_phi2_rise_b $&gap_phi2_b_fall $&gap_phi2s_fall_b $&gap_phi2f_fall_b
+let complement_gaps_ns = complement_gaps*1e9
+echo "complement gaps in ns, in the order above: $&complement_gaps_ns"
+let min_complement_gap_ns = vecmin(complement_gaps)*1e9
+echo "min_complement_gap_ns = $&min_complement_gap_ns"
+
+* BARE PHASE GAPS
 let gap_phic_rise = phic_rise - phi2e_fall
 let gap_phi2_fall = phi2_fall - phic_fall
 let gap_phi1_rise = phi1_rise - phi2_fall
@@ -161,6 +193,9 @@ compose gaps values $&gap_phic_rise $&gap_phi2_fall $&gap_phi1_rise $&gap_lat_ri
 let gaps_ns = gaps*1e9
 echo "gaps in ns, in the order above: $&gaps_ns"
 let min_gap_ns = vecmin(gaps)*1e9
+if min_complement_gap_ns < min_gap_ns
+  let min_gap_ns = min_complement_gap_ns
+end
 echo "min_gap_ns = $&min_gap_ns"
 
 * SAMPLE PATH IN CLOCKS 1 TO 4

@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
 RECORDS := tb/records.toml
+CORNER ?= tt
 CONVERT_LOG := build/signoff/adc.sim.convert/spec/convert/tt/command.log
 TABLE := sed -n '/^ *input V/,/^power_mw/p'
 
 .PHONY: convert test pytest signoff cost gmid rtl sweep ripple crossings plots clean
-.PHONY: sha-modes
+.PHONY: sha-modes power-down
 
 # CONVERTER AT TYPICAL
 convert: layout
@@ -34,9 +35,10 @@ cost:
 	$(PYTHON) -m cyclic.cost build/signoff/adc build/signoff/sha
 
 # RECORDS OUTSIDE CI
+# The sweep takes CORNER, and its table ends with every transient that stopped.
 sweep: layout
-	signoff sim $(RECORDS) sweep --corner tt
-	@$(TABLE) build/signoff/records.sim.sweep/spec/sweep/tt/command.log
+	signoff sim $(RECORDS) sweep --corner $(CORNER) --out build/signoff/sweep.$(CORNER)
+	@sed -n '/^ *input V/,$$p' build/signoff/sweep.$(CORNER)/spec/sweep/$(CORNER)/command.log
 
 ripple: layout
 	signoff sim $(RECORDS) steady --corner tt
@@ -47,12 +49,17 @@ ripple: layout
 # SHA OFFSET IN BOTH MODES
 # The SHA's held value at zero input with phic and with phic tied low, under the same 30 mismatch seeds at one
 # corner, as mean, sigma and mean +- 3 sigma. JOBS bounds the cores that the 60 runs take.
-CORNER ?= tt
 MODES_RUN := build/signoff/sha_modes.$(CORNER)
 
 sha-modes: layout
 	signoff sim $(RECORDS) sha_phic sha_conventional --corner $(CORNER) $(if $(JOBS),-j $(JOBS)) --out $(MODES_RUN)
 	@$(PYTHON) -m cyclic.modes $(MODES_RUN)/spec/values.csv
+
+# CURRENTS WITH THE SUPPLIES DOWN
+# The current into every pin with VDD and VDDD at 0 V and the other pins at full value, at one corner.
+power-down:
+	signoff sim $(RECORDS) power_down --corner $(CORNER) --samples 0 --out build/signoff/power_down.$(CORNER)
+	@grep -E '^(into_|ibias_v)' build/signoff/power_down.$(CORNER)/spec/power_down/$(CORNER)/run.log
 
 # DATASHEET PLOTS
 # The plots need matplotlib, which CI does not install.

@@ -18,6 +18,7 @@ FIRST_START = math.ceil(RESET_END / PERIOD)   # the first clock rise after reset
 CONVERSIONS = 3                        # conversions in one transient
 INPUTS = [0.0, 0.5, -0.5, 0.2515, -0.2515, 0.9985, -0.9985, 0.1237, -0.7771]
 COMMON_MODE = 1.65
+RAMP = 1e-6                            # supplies, references, bias and inputs rise together over the first microsecond
 # Traces for the datasheet plot, by node
 WAVES = {"clk": "clk", "sample": "xdut.xcore.sample_hv", "phi2": "xdut.phi2", "phic": "xdut.phic",
          "hold_p": "xdut.hold_p", "hold_n": "xdut.hold_n"}
@@ -47,12 +48,11 @@ def input_steps(inputs):
 
 
 def pwl(steps, side, edge=1e-9):
-    points = []
-    for time, vin in steps:
+    """The input pin's source, ramping from 0 V with VDD to its first level."""
+    points = ["0 0", f"{RAMP:.6e} {COMMON_MODE + side * steps[0][1] / 2:.6f}"]
+    for time, vin in steps[1:]:
         level = COMMON_MODE + side * vin / 2
-        if points:
-            points += [f"{time:.6e} {points[-1].split()[1]}"]
-        points += [f"{time + edge:.6e} {level:.6f}"]
+        points += [f"{time:.6e} {points[-1].split()[1]}", f"{time + edge:.6e} {level:.6f}"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -90,16 +90,18 @@ def deck(header, netlist, vdd, vddd, inputs, program, ripple=None, group=0, wave
 .model sequencer_cosim d_cosim simulation="ivlng" sim_args=["{program}"]
 
 * SUPPLIES AND REFERENCES
-* Both supplies ramp up over the first microsecond of the reset, so the run starts from a powered-down state.
+* Both supplies ramp up over the first microsecond of the reset, so the run starts from a powered-down state. The
+* references, the bias current and the inputs ramp with VDD, since a pin held above an unpowered VDD forward-biases
+* the switches' well junctions.
 {supply(vdd, ripple, group)}
 vvddd vddd 0 pwl(0 0 1u {vddd})
-vvrefp vrefp_source 0 2.15
+vvrefp vrefp_source 0 pwl(0 0 1u 2.15)
 rrefp vrefp_source vrefp 10
-vvrefn vrefn_source 0 1.15
+vvrefn vrefn_source 0 pwl(0 0 1u 1.15)
 rrefn vrefn_source vrefn 10
-vvcm vcm_source 0 1.65
+vvcm vcm_source 0 pwl(0 0 1u 1.65)
 rcm vcm_source vcm 10
-iibias 0 ibias 10u
+iibias 0 ibias pwl(0 0 1u 10u)
 ribias ibias 0 10meg
 
 * INPUT THROUGH 1 kOhm
@@ -186,9 +188,18 @@ def groups(inputs):
     return [list(inputs[k:k + CONVERSIONS]) for k in range(0, len(inputs), CONVERSIONS)]
 
 
-def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None, waves=False):
+def stop_reason(output):
+    """The first line of an ngspice log that tells why the run stopped."""
+    for line in output.splitlines():
+        if re.search(r"Timestep too small|simulation\(s\) aborted|^\s*(Error|ERROR)\b", line):
+            return line.strip()
+    return "no reason in the log"
+
+
+def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None, waves=False, keep_going=False):
     """Run every group of inputs as its own transient, side by side, one ngspice thread each. Returns the codes in
-    the order of the inputs and the mean power over the measured conversions."""
+    the order of the inputs, the mean power over the measured conversions and the stops. A stop fails the run,
+    unless keep_going, which gives None for each code of the group that stopped."""
     runs = []
     for index, group in enumerate(groups(inputs)):
         part = folder / f"part{index}"
@@ -196,16 +207,25 @@ def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None, w
         (part / "convert.sp").write_text(deck(header, netlist, vdd, vddd, group, program, ripple, index, waves and index == 0))
         log = open(part / "convert.log", "w")
         runs.append((part, group, log, subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=part, stdout=log, stderr=subprocess.STDOUT)))
-    found, energy = [], []
+    found, energy, converted, stops = [], [], 0, []
     try:
         for part, group, log, process in runs:
             process.wait()
             output = (part / "convert.log").read_text(errors="replace")
-            if ngspice_failed(process.returncode, output):
-                raise ConvertError(f"ngspice failed (exit {process.returncode}); see {part / 'convert.log'}")
-            found += codes(read_measures(output), vddd, len(group))
+            try:
+                if ngspice_failed(process.returncode, output):
+                    raise ConvertError(f"ngspice failed (exit {process.returncode}), {stop_reason(output)}; see {part / 'convert.log'}")
+                codes_here = codes(read_measures(output), vddd, len(group))
+            except ConvertError as error:
+                if not keep_going:
+                    raise
+                stops.append(f"{part.name}: {error}")
+                found += [None] * len(group)
+                continue
+            found += codes_here
             times, power = read_power(part / "power.txt")
             energy.append(measure.average_power(times, power, conversion_start(0), conversion_start(len(group))) * len(group))
+            converted += len(group)
     finally:
         # A failed group stops the others, which would only spend the cores.
         for part, group, log, process in runs:
@@ -213,16 +233,35 @@ def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None, w
                 process.kill()
                 process.wait()
             log.close()
-    return found, sum(energy) / len(inputs)
+    if not converted:
+        raise ConvertError("every transient stopped: " + "; ".join(stops))
+    return found, sum(energy) / converted, stops
+
+
+# SWEEP
+# Twelve inputs over the range, four within 4 mV of zero and both overloads, each overload followed by a normal
+# input, in six transients of three. Two transients start with a near-zero input.
+SWEEP_ORDER = "n+n n-n znz nzn znn nnn"
+
+
+def sweep_inputs(seed):
+    random = np.random.default_rng(seed)
+    normal = iter(random.uniform(-0.999, 0.999, SWEEP_ORDER.count("n")))
+    near_zero = iter(random.uniform(-0.004, 0.004, SWEEP_ORDER.count("z")))
+    pick = {"n": lambda: float(next(normal)), "z": lambda: float(next(near_zero)), "+": lambda: 1.3, "-": lambda: -1.3}
+    return [round(pick[kind](), 4) for kind in SWEEP_ORDER.replace(" ", "")]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the whole converter on transistors, DC inputs at one corner")
     parser.add_argument("inputs", nargs="*", type=float, help="differential inputs in V (default: the nine of sign-off)")
+    parser.add_argument("--sweep", type=int, metavar="SEED", help="convert the sweep's eighteen inputs from this seed, and go on past a stop")
     parser.add_argument("--waves", action="store_true", help="write the clocks and SHA output of the first transient to waves.txt")
     parser.add_argument("--ripple", nargs=2, type=float, metavar=("VOLTS", "HERTZ"), help="sine amplitude and frequency on VDD")
     args = parser.parse_args(argv)
-    inputs = args.inputs or INPUTS
+    if args.sweep is not None and args.inputs:
+        parser.error("--sweep draws its own inputs")
+    inputs = sweep_inputs(args.sweep) if args.sweep is not None else args.inputs or INPUTS
     check_setup(os.environ)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
@@ -234,16 +273,23 @@ def main(argv=None):
     with ThreadPoolExecutor(1) as pool:
         characterised = pool.submit(model.characterise, folder / "model", header, netlist, vdd,
                                     float(os.environ["SIGNOFF_TEMP"]), False)
-        found, watts = simulate(folder, header, netlist, vdd, vddd, inputs, program, args.ripple, args.waves)
+        found, watts, stops = simulate(folder, header, netlist, vdd, vddd, inputs, program, args.ripple, args.waves,
+                                       keep_going=args.sweep is not None)
         parameters = characterised.result()
     expected = model.nominal_codes(folder / "model", parameters, inputs)
 
     print(f"{'input V':>9} {'code':>5} {'ideal':>5} {'model':>5}")
     for vin, code, modelled in zip(inputs, found, expected):
-        print(f"{vin:9.4f} {code:5d} {measure.ideal_code(vin):5d} {modelled:5d}")
-    print(f"code_error_lsb = {measure.code_error_lsb(inputs, found):.3f}")
-    print(f"model_diff_lsb = {max(abs(int(a) - int(b)) for a, b in zip(found, expected))}")
+        shown = "stop" if code is None else str(code)
+        print(f"{vin:9.4f} {shown:>5} {measure.ideal_code(vin):5d} {modelled:5d}")
+    done = [(vin, code, modelled) for vin, code, modelled in zip(inputs, found, expected) if code is not None]
+    print(f"code_error_lsb = {measure.code_error_lsb([d[0] for d in done], [d[1] for d in done]):.3f}")
+    print(f"model_diff_lsb = {max(abs(int(code) - int(modelled)) for _, code, modelled in done)}")
     print(f"power_mw = {watts * 1e3:.4f}")
+    if args.sweep is not None:
+        print(f"stops = {len(stops)}")
+        for stop in stops:
+            print(f"stop in {stop}")
 
 
 if __name__ == "__main__":

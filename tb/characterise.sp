@@ -22,10 +22,10 @@ vlast last_lv 0 0
 * within 3.6e-5 of the fit to all eleven. Each changes a quarter period after the clock rises in the clock where
 * the SHA holds the residue.
 vinp inp_source 0 pwl(
-+ 0 1.1505 4083.329n 1.1505 4084.329n 1.3500 4749.995n 1.3500 4750.995n 1.8250 5416.661n 1.8250
++ 0 0 1u 1.1505 4083.329n 1.1505 4084.329n 1.3500 4749.995n 1.3500 4750.995n 1.8250 5416.661n 1.8250
 + 5417.661n 1.9500 6083.327n 1.9500 6084.327n 2.1495)
 vinn inn_source 0 pwl(
-+ 0 2.1495 4083.329n 2.1495 4084.329n 1.9500 4749.995n 1.9500 4750.995n 1.4750 5416.661n 1.4750
++ 0 0 1u 2.1495 4083.329n 2.1495 4084.329n 1.9500 4749.995n 1.9500 4750.995n 1.4750 5416.661n 1.4750
 + 5417.661n 1.3500 6083.327n 1.3500 6084.327n 1.1505)
 
 .control

@@ -20,12 +20,12 @@ vlast last_lv 0 0
 * The levels give each digit three times or more, with held values out to -0.999 V and +0.999 V, the ends of the
 * input range. Each changes a quarter period after the clock rises in the clock where the SHA holds the residue.
 vinp inp_source 0 pwl(
-+ 0 1.1505 4083.329n 1.1505 4084.329n 1.2000 4749.995n 1.2000 4750.995n 1.3500 5416.661n 1.3500
++ 0 0 1u 1.1505 4083.329n 1.1505 4084.329n 1.2000 4749.995n 1.2000 4750.995n 1.3500 5416.661n 1.3500
 + 5417.661n 1.4750 6083.327n 1.4750 6084.327n 1.5750 6749.993n 1.5750 6750.993n 1.6600 7416.659n 1.6600
 + 7417.659n 1.7250 8083.325n 1.7250 8084.325n 1.8250 8749.991n 1.8250 8750.991n 1.9500 9416.657n 1.9500
 + 9417.657n 2.1000 10083.323n 2.1000 10084.323n 2.1495)
 vinn inn_source 0 pwl(
-+ 0 2.1495 4083.329n 2.1495 4084.329n 2.1000 4749.995n 2.1000 4750.995n 1.9500 5416.661n 1.9500
++ 0 0 1u 2.1495 4083.329n 2.1495 4084.329n 2.1000 4749.995n 2.1000 4750.995n 1.9500 5416.661n 1.9500
 + 5417.661n 1.8250 6083.327n 1.8250 6084.327n 1.7250 6749.993n 1.7250 6750.993n 1.6400 7416.659n 1.6400
 + 7417.659n 1.5750 8083.325n 1.5750 8084.325n 1.4750 8749.991n 1.4750 8750.991n 1.3500 9416.657n 1.3500
 + 9417.657n 1.2000 10083.323n 1.2000 10084.323n 1.1505)

@@ -18,19 +18,19 @@ vlast last_lv 0 0
 * Eleven levels from -0.999 V to +0.999 V, the ends of the input range.
 * Each level changes a quarter period after the clock rises, while the SHA holds.
 vinp inp_source 0 pwl(
-+ 0 1.1505 3749.996n 1.1505 3750.996n 1.1700 4083.329n 1.1700 4084.329n 1.2900 4416.662n 1.2900
++ 0 0 1u 1.1505 3749.996n 1.1505 3750.996n 1.1700 4083.329n 1.1700 4084.329n 1.2900 4416.662n 1.2900
 + 4417.662n 1.4100 4749.995n 1.4100 4750.995n 1.5300 5083.328n 1.5300 5084.328n 1.6500 5416.661n 1.6500
 + 5417.661n 1.7700 5749.994n 1.7700 5750.994n 1.8900 6083.327n 1.8900 6084.327n 2.0100 6416.660n 2.0100
 + 6417.660n 2.1300 6749.993n 2.1300 6750.993n 2.1495)
 vinn inn_source 0 pwl(
-+ 0 2.1495 3749.996n 2.1495 3750.996n 2.1300 4083.329n 2.1300 4084.329n 2.0100 4416.662n 2.0100
++ 0 0 1u 2.1495 3749.996n 2.1495 3750.996n 2.1300 4083.329n 2.1300 4084.329n 2.0100 4416.662n 2.0100
 + 4417.662n 1.8900 4749.995n 1.8900 4750.995n 1.7700 5083.328n 1.7700 5084.328n 1.6500 5416.661n 1.6500
 + 5417.661n 1.5300 5749.994n 1.5300 5750.994n 1.4100 6083.327n 1.4100 6084.327n 1.2900 6416.660n 1.2900
 + 6417.660n 1.1700 6749.993n 1.1700 6750.993n 1.1505)
 
 * CONVENTIONAL SHA
 * The same SHA with phic tied low, with its own bias and an MDAC as its load.
-iibias_conventional 0 ibias_conventional 10u
+iibias_conventional 0 ibias_conventional pwl(0 0 1u 10u)
 ribias_conventional ibias_conventional 0 10meg
 xbias_conventional vdd 0 ibias_conventional iref_sha_conventional iref_mdac_conventional bias
 xsha_conventional vdd 0 iref_sha_conventional inp inn res_p res_n conventional_p conventional_n vcm phi1 phi1_b

@@ -15,8 +15,8 @@ vsample sample_lv 0 {vddd}
 vlast last_lv 0 0
 
 * ZERO INPUT
-vinp inp_source 0 1.65
-vinn inn_source 0 1.65
+vinp inp_source 0 pwl(0 0 1u 1.65)
+vinn inn_source 0 pwl(0 0 1u 1.65)
 
 .control
 save v(iref_sha) v(iref_mdac) v(hold_p) v(hold_n) v(res_p) v(res_n) v(vcm) v(vdd)

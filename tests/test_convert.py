@@ -140,3 +140,33 @@ def test_model_and_convert_share_helpers_without_a_circle():
 
 def test_import_reader_sees_both_forms(tmp_path):
     assert {"model", "measure", "simulation"} <= _imports("convert")
+
+
+def test_inputs_ramp_with_the_supply_then_step():
+    points = convert.pwl([(0.0, 0.5), (5e-6, -0.5)], +1)[4:-1].split()
+    pairs = [(float(points[k]), float(points[k + 1])) for k in range(0, len(points), 2)]
+    assert pairs[0] == (0.0, 0.0)
+    assert pairs[1] == pytest.approx((1e-6, 1.9))
+    assert pairs[2] == pytest.approx((5e-6, 1.9))
+    assert pairs[3] == pytest.approx((5e-6 + 1e-9, 1.4))
+    negative = convert.pwl([(0.0, 0.5), (5e-6, -0.5)], -1)[4:-1].split()
+    assert float(negative[3]) == pytest.approx(1.4) and float(negative[-1]) == pytest.approx(1.9)
+
+
+def test_sweep_inputs_are_fixed_and_hold_overloads_and_near_zero():
+    inputs = convert.sweep_inputs(2026)
+    assert inputs == convert.sweep_inputs(2026) != convert.sweep_inputs(2027)
+    assert len(inputs) == 18
+    groups = convert.groups(inputs)
+    for overload in (1.3, -1.3):
+        group = next(group for group in groups if overload in group)
+        after = group[group.index(overload) + 1]
+        assert abs(after) < 0.999
+    assert sum(abs(vin) <= 0.004 for vin in inputs) >= 4
+    assert sum(abs(group[0]) <= 0.004 for group in groups) >= 2
+
+
+def test_stop_reason_names_the_solver_line():
+    log = "Note: trouble\nWarning: xyz\ndoAnalyses: TRAN:  Timestep too small; time = 7.50e-06, timestep = 1e-20\nend\n"
+    assert convert.stop_reason(log).startswith("doAnalyses: TRAN:  Timestep too small")
+    assert convert.stop_reason("all fine\n") == "no reason in the log"

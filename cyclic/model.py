@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,9 +19,15 @@ SOURCES = ["tb/model_bench.sv", "model/adc_model.sv", "rtl/sequencer.sv"]
 # units a side, and the two sides average, so Cs/Cf has the unit's sigma over sqrt(2).
 UNIT_SIGMA = 0.01 / 12.9
 RATIO_SIGMA = UNIT_SIGMA / math.sqrt(2)
-# sg13_hv_nmos has 7 mV of threshold sigma over sqrt(W L in um2). Each StrongARM has four 4 um2 input devices.
-COMPARATOR_SIGMA = math.sqrt(4) * 7e-3 / math.sqrt(4)
 DRAWS = 32
+
+# COMPARATOR OFFSET
+# The comparator bench's own threshold search under a few fixed mismatch seeds at the run's corner. Both comparators
+# of a seed give a threshold, so eight seeds give sixteen offsets for the sigma.
+COMPARATOR_SEEDS = range(1, 9)
+# Only these keys reach the model's plusargs.
+MODEL_KEYS = {"reference", "sha_gain", "sha_offset", "capacitor_ratio", "mdac_error", "mdac_offset", "threshold_high",
+              "threshold_low", "threshold_last", "noise"}
 
 # CHARACTERISATION RUN
 # tb/characterise.sp holds five levels, one every two clocks after ten clocks of start-up.
@@ -74,15 +81,15 @@ def ota_sha_only():
     return text[start:end] + ".ends ota_sha\n"
 
 
-def characterise(folder, header, netlist, vdd, temp, noise=True):
-    """Model parameters at this run's corner from a short transient of held residues and, if asked, the noise
-    bench's .noise run."""
+def characterise(folder, header, netlist, vdd, temp, full=True):
+    """Model parameters at this run's corner from a short transient of held residues and, if full, the noise
+    bench's .noise run and the comparators' offset sigma."""
     transient = folder / "characterise"
     simulate(transient, block_deck("characterise.sp", header, netlist))
     traces = benches.read_traces(transient / "characterise.txt", benches.SIGNALS)
     found = benches.cycles(traces, CHARACTERISE_FIRST, CHARACTERISE_LEVELS, vdd, stride=2)
     parameters = {**fit_sha(found), **fit_mdac(found), "reference": float(np.mean([cycle["vref"] for cycle in found]))}
-    if not noise:
+    if not full:
         return parameters
 
     noise = folder / "noise"
@@ -91,7 +98,60 @@ def characterise(folder, header, netlist, vdd, temp, noise=True):
     deck = block_deck("noise.sp", header, netlist).replace(f".include {netlist}\n", f".include {netlist}\n.include ota_sha.spice\n", 1)
     simulate(noise, deck)
     parameters["noise"] = benches.noise_figures(noise, temp)["input_noise_uv"] * 1e-6
+    parameters["comparator_sigma"] = comparator_sigma(folder, header, netlist)
     return parameters
+
+
+# COMPARATOR MISMATCH
+
+def mismatch_header(text, seed):
+    """A corner header with the kit's MOS sections swapped for their mismatch twins, and a fixed seed."""
+    lines, swapped = [], 0
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\.lib\s+\S*cornerMOS(?:hv|lv)\.lib\s+mos_[a-z]+)(_mismatch)?\s*", line)
+        if match:
+            line, swapped = match.group(1) + "_mismatch", swapped + 1
+        elif line.lower().startswith(".option"):
+            line = re.sub(r"\s+seed=\S+", "", line)
+        lines.append(line)
+    if not swapped:
+        raise ModelError("the header names no MOS corner of the kit")
+    return "\n".join(lines + [f".option seed={seed}"]) + "\n"
+
+
+def comparator_offsets(text):
+    """Both comparators' offsets in V from the log of a comparator bench."""
+    found = []
+    for name in ("offset_hi_mv", "offset_lo_mv"):
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+        if not match:
+            raise ModelError(f"the comparator bench printed no {name}")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ModelError(f"{name} printed {match.group(1)!r}")
+        found.append(value * 1e-3)
+    return found
+
+
+def offset_sigma(offsets):
+    if len(offsets) < 4:
+        raise ModelError(f"{len(offsets)} comparator offsets are too few for a sigma")
+    return float(np.std(offsets, ddof=1))
+
+
+def comparator_sigma(folder, header, netlist, seeds=COMPARATOR_SEEDS):
+    """Sigma of the comparator offset from the comparator bench under fixed mismatch seeds."""
+    offsets = []
+    for seed in seeds:
+        run = folder / f"comparator_seed{seed}"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "mismatch.spice").write_text(mismatch_header(Path(header).read_text(), seed))
+        simulate(run, block_deck("comparator.sp", run / "mismatch.spice", netlist))
+        offsets += comparator_offsets((run / "run.log").read_text(errors="replace"))
+    return offset_sigma(offsets)
 
 
 # MISMATCH DRAWS
@@ -102,7 +162,8 @@ def draws(parameters, count=DRAWS):
     for seed in range(1, count + 1):
         random = np.random.default_rng(seed)
         reference = parameters["reference"]
-        ratio, high, low = random.standard_normal(3) * [RATIO_SIGMA, COMPARATOR_SIGMA, COMPARATOR_SIGMA]
+        sigma = parameters["comparator_sigma"]
+        ratio, high, low = random.standard_normal(3) * [RATIO_SIGMA, sigma, sigma]
         # cmp_hi keeps its offset on the mid tap in c10.
         result.append({**parameters, "seed": seed, "capacitor_ratio": parameters["capacitor_ratio"] * (1 + ratio),
                        "threshold_high": reference / 4 + high, "threshold_last": high,
@@ -125,7 +186,7 @@ def run_model(program, folder, parameters, inputs, name):
     """Codes of the model for each input, converted back to back."""
     input_path, code_path = folder / f"{name}.inputs", folder / f"{name}.codes"
     np.savetxt(input_path, np.asarray(inputs, dtype=float), fmt="%.9f")
-    plusargs = [f"+{key}={value:.9g}" for key, value in parameters.items() if key != "seed"]
+    plusargs = [f"+{key}={value:.9g}" for key, value in parameters.items() if key in MODEL_KEYS]
     plusargs.append(f"+seed={int(parameters.get('seed', 1))}")
     result = subprocess.run(["vvp", "-n", str(program), f"+inputs={input_path}", f"+codes={code_path}"] + plusargs,
                             capture_output=True, text=True, cwd=folder)

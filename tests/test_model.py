@@ -38,14 +38,14 @@ def test_mdac_fit_needs_two_digits():
 
 
 def test_draws_are_fixed_and_spread_as_the_kit_says():
-    parameters = {"reference": 1.0, "capacitor_ratio": 1.0}
+    parameters = {"reference": 1.0, "capacitor_ratio": 1.0, "comparator_sigma": 0.014}
     first, again = model.draws(parameters, 400), model.draws(parameters, 400)
     assert first == again
     ratios = np.array([draw["capacitor_ratio"] for draw in first])
     assert np.std(ratios) == pytest.approx(model.RATIO_SIGMA, rel=0.15)
     highs = np.array([draw["threshold_high"] for draw in first])
     assert np.mean(highs) == pytest.approx(0.25, abs=2e-3)
-    assert np.std(highs) == pytest.approx(model.COMPARATOR_SIGMA, rel=0.15)
+    assert np.std(highs) == pytest.approx(0.014, rel=0.15)
     assert all(draw["threshold_last"] == pytest.approx(draw["threshold_high"] - 0.25) for draw in first)
     assert all(draw["threshold_low"] < 0 for draw in first)
 
@@ -82,3 +82,49 @@ def test_worst_draw_takes_the_worst_of_each_figure_in_both_orders():
     assert model.worst_draw([bad, good]) == expected
     with pytest.raises(ModelError):
         model.worst_draw([])
+
+
+HEADER = """* run at ss, 3 V, 125 C
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.option seed=1 method=gear reltol=1e-4
+.temp 125
+"""
+
+
+def test_mismatch_header_swaps_only_the_mos_sections():
+    lines = model.mismatch_header(HEADER, 3).splitlines()
+    assert ".lib /kit/models/cornerMOShv.lib mos_ss_mismatch" in lines
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch" in lines
+    assert ".lib /kit/models/cornerRES.lib res_wcs" in lines
+    assert lines[-1] == ".option seed=3"
+    assert ".option method=gear reltol=1e-4" in lines
+    again = model.mismatch_header("\n".join(lines[:-1]), 4).splitlines()
+    assert ".lib /kit/models/cornerMOShv.lib mos_ss_mismatch" in again
+
+
+def test_mismatch_header_needs_a_mos_corner():
+    with pytest.raises(ModelError):
+        model.mismatch_header(".lib /kit/models/cornerRES.lib res_wcs\n", 1)
+
+
+def test_comparator_offsets_read_both_in_volts():
+    assert model.comparator_offsets("x\noffset_hi_mv = 12.5\noffset_lo_mv = -3\n") == pytest.approx([0.0125, -0.003])
+    assert model.comparator_offsets("offset_lo_mv = -3\noffset_hi_mv = 7\n") == pytest.approx([0.007, -0.003])
+
+
+def test_comparator_offsets_fail_when_missing_or_garbled():
+    with pytest.raises(ModelError):
+        model.comparator_offsets("offset_hi_mv = 12.5\n")
+    with pytest.raises(ModelError):
+        model.comparator_offsets("offset_hi_mv = nan(x)\noffset_lo_mv = 1\n")
+    with pytest.raises(ModelError):
+        model.comparator_offsets("offset_hi_mv = nan\noffset_lo_mv = 1\n")
+
+
+def test_offset_sigma_is_the_sample_sigma():
+    assert model.offset_sigma([0.01, -0.01, 0.01, -0.01]) == pytest.approx(0.01 * (4 / 3) ** 0.5)
+    assert model.offset_sigma([0.02, 0.0, 0.0, 0.0, 0.0]) == pytest.approx(0.0894427e-1)
+    with pytest.raises(ModelError):
+        model.offset_sigma([0.01, 0.02])

@@ -150,15 +150,17 @@ inputs were converted on copies at tt. Each finding below was shown by a run.
        what the technique buys at this OTA gain.
      - minor
      - The datasheet sets both modes side by side at every corner, with their offsets under the same seeds.
-     - ``sha`` prints both hold errors at every corner, and the datasheet sets them side by side. The
-       offsets of both modes under the same 30 seeds are not run yet (``signoff/pending``, sha-modes-offset).
+     - ``sha`` prints both hold errors at every corner, and the datasheet sets them side by side.
+       ``make sha-modes`` ran both modes' offsets under the same 30 seeds at tt, ss_hot and ff_cold, recorded
+       in the README and the datasheet.
 
 Review of the drawn SHA, the model and the sign-off run
 -------------------------------------------------------
 
 The landed converter was read as netlists, benches and measurement code, and its sign-off was run on a clean
-clone with the solver's statistics read on a copy of the startup deck. Entries 16 to 18, 24 and 25 are covered
-here. Entries 19 to 23 are not built yet.
+clone with the solver's statistics read on a copy of the startup deck. Entries 16 to 20, 22, 24 and 25 are
+covered here. Entry 21 is built as far as the sweep's inputs and its report of every stop, and its cause and its
+three corners are not run yet. Entry 23 is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +203,38 @@ here. Entries 19 to 23 are not built yet.
        tail current there, and a post fails the bench when a common mode lies over 50 mV from VCM or a tail
        over 10 % from its nominal.
      - ``stability`` at every corner, and the window tests in ``tests/test_benches.py``.
+   * - The clockgen bench left out the sixteen CMFB switches of the two OTAs, a fifth of the gate that phi1,
+       phi2, phi1_b and phi2_b drive, and timed no gap on a complement phase, so the pmos half of every
+       transmission gate went untimed.
+     - major
+     - Every gate that each phase drives in the converter is on it in the bench, counted from the netlists (phi1
+       44 um, phi1_b 88 um, phi2 31 um nmos and 6 um pmos, phi2_b 48 um, lat the 2 um and 4 um of the
+       comparators' clock inverters). Each driver makes the bare phase one inverter before its complement, so
+       fourteen complement gaps join min_gap_ns, each from a pmos half turning off to the next phase's switches
+       turning on. The least gap is now a complement gap, phic rising after phi2e_b, 2.67 ns at ff_cold.
+     - ``clockgen`` at every corner (row clock_gaps).
+   * - Every deck ramped VDD from 0 V while the references, VCM, IBIAS and the inputs stood at full value, so each
+       run began with current flowing back into VDD through the pmos switches' well junctions.
+     - major
+     - The decks ramp the references, VCM, IBIAS and the inputs with VDD over the first microsecond. The
+       datasheet states the power-up order, and ``make power-down`` prints the current into every pin with VDD
+       and VDDD at 0 V, 30.4 mA out of the VDD pin at ss_hot.
+     - ``startup`` at every corner, the whole sign-off on the ramped decks, and the ``make power-down`` record in
+       the datasheet.
+   * - The model drew each comparator's offset with 7 mV sigma from the kit's threshold matching, half of what the
+       comparator bench measures.
+     - minor
+     - The model bench runs the comparator bench's own threshold search under eight fixed mismatch seeds at its
+       corner and takes the sigma of the sixteen offsets, 10.6 mV at tt, and prints it beside the other
+       parameters.
+     - ``model`` at every corner, and the tests of the header swap and the offset reading in
+       ``tests/test_model.py``.
+   * - ``cyclic/convert.py`` and ``cyclic/model.py`` imported each other.
+     - minor
+     - The setup check, the failure test of an ngspice log and the block deck writer sit in
+       ``cyclic/simulation.py``, which imports nothing of the project, and only the conversion run imports the
+       model.
+     - ``tests/test_convert.py`` reads the imports of the three modules.
    * - The sign-off took 6330 s in CI against the 7200 s at which a submission is refused and the 30 minute
        aim, and a clean clone 796 core-minutes. Every transient bench simulates the whole core, 77 % of the
        startup deck's time is device evaluation, and 30 % of its time points are rejected. A machine of two

@@ -332,6 +332,20 @@ SHA fault reruns time-out under load
 - **Fix.** The sha and mdac benches' time-out is 60 minutes.
 - **Rerun.** ``bash .ci/run`` on a clean clone.
 
+Pins driven into an unpowered VDD
+---------------------------------
+
+- **Failed.** Every transient deck ramped VDD from 0 V while VREFP, VREFN, VCM, IBIAS and the inputs stood at full
+  value. At the first operating point of an ss_hot run, 51.5 mA flowed back into the VDD source and pulled VCM to
+  1.33 V.
+- **Cause.** Each pmos switch has its n-well on VDD, so a pin above an unpowered VDD forward-biases the p+
+  junctions on it.
+- **Fix.** The decks ramp the references, VCM, IBIAS and the inputs with VDD over the first microsecond, and the
+  datasheet states the power-up order. With the ramped pins the common modes settle up to 3.0 us after the ramp
+  starts, against 2.5 us before, still ahead of the first read at ten clocks.
+- **Rerun.** ``make power-down CORNER=ss_hot`` prints the current into every pin with VDD at 0 V, and
+  ``signoff sim signoff/adc.toml startup --corner ss_hot --samples 0`` the start-up.
+
 Planted phic fault missed with the drawn SHA
 --------------------------------------------
 

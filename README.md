@@ -67,7 +67,8 @@ does; its time is below.
 
 ### Records outside CI
 
-These ran once outside CI with the extracted SHA. `make sweep` ran on the circuit and deck of e3d72d2, the
+These ran once outside CI with the extracted SHA. `make sweep` ran on the circuit and deck of e3d72d2 with a
+fixed list of inputs, before it drew them from a seed and ramped the pins with VDD, and has not run since. The
 others but `make sha-modes` on the circuit of 06d9d08, before the sequencer tracked the pins in unused clocks. None
 of those was rerun on the OTAs of 08e00b8.
 
@@ -134,7 +135,11 @@ line that every ngspice run prints at its end (`cyclic/cost.py`). The levels ben
 control block and prints none.
 
 `make gmid` rebuilds the gm/ID table in `cyclic/gmid_table.csv` from ngspice sweeps. `make sweep`, `make ripple`
-and `make crossings` run records outside CI from `tb/records.toml`. `make sha-modes CORNER=tt` runs the SHA's held
+and `make crossings` run records outside CI from `tb/records.toml`. `make sweep CORNER=tt` converts eighteen
+inputs drawn from seed 2026 in six transients of three, with +1.3 V and -1.3 V each followed by a normal input and
+four inputs within 4 mV of zero, and lists every transient that stopped after the codes. `make power-down
+CORNER=tt` prints the current into every pin with VDD and VDDD at 0 V and the other pins at full value.
+`make sha-modes CORNER=tt` runs the SHA's held
 value at zero input with phic and with phic tied low under the same 30 mismatch seeds, and prints mean, sigma and
 mean +- 3 sigma of each. The two decks differ only in what drives the phic pins, so one seed gives both the same
 device draws. `make plots` writes the datasheet's plots in
@@ -157,7 +162,8 @@ device draws. `make plots` writes the datasheet's plots in
 
 ## Simulation settings
 
-- Every transient bench and the conversion run start with both supplies ramping from 0 V over 1 us. ngspice's
+- Every transient bench and the conversion run start with both supplies ramping from 0 V over 1 us, and the
+  references, VCM, IBIAS and the inputs ramp with them, as the datasheet's power-up order asks. ngspice's
   `rshunt` of 1 TOhm gives each floating capacitor plate a DC path. Both are in `doc/failures.rst`.
 - The conversion run uses `reltol=1e-4` and `xtrtol=7`, since ngspice otherwise lowers trtol to 1 where an XSPICE
   device is present. The block benches use `reltol=1e-4`, but for the comparator and clockgen decks, which take
@@ -166,7 +172,7 @@ device draws. `make plots` writes the datasheet's plots in
 - The model's SHA gain, capacitor ratio and MDAC gain error come from `tb/characterise.sp`, five held residues
   from -0.999 V to +0.999 V in 6.9 us, which the model and convert benches each run at their corner.
 - The sha, mdac and characterisation decks read their first level after ten clocks, since the common modes
-  settle 2.5 us after the supply ramp at the slow corners.
+  settle up to 3.0 us after the ramp starts.
 - The stability bench starts Newton from nodesets at each OTA node's tt level, so its operating point is a DC
   solution at every corner, and its post fails the bench when a common mode or tail current leaves its window.
 - Noise is an estimate. ngspice has no periodic noise analysis, so `noise` adds kT/C of the sampling capacitors to
@@ -198,6 +204,10 @@ core-minutes. Neither goal is met, and ci-time stays on `signoff/pending`.
 | stability and noise, 5 corners | in the rest | 1.0 | none |
 | levels, logic, flow, the addition_sign fault, the tests, signoff and Python | 50 with stability and noise | not counted by `make cost` | |
 | total | 796 | 582 in ngspice, 601 in all | |
+
+The model bench now also runs the comparator bench's threshold search under eight mismatch seeds at its corner,
+about 7 s of one core a seed, so 0.9 core-minutes a corner and 9 core-minutes with the missing_cs_unit fault's
+reruns.
 
 "Before" is the review's figure, read from the process table every 15 s. "After" is `make cost` on the clean-clone
 run of 2260f95, the CPU of the ngspice processes over 60.

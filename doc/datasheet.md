@@ -53,6 +53,31 @@ CODE = floor(512 (1 + Vin / Vref)) with Vin = V(INP) - V(INN) and Vref = VREFP -
 | ff_cold | fast | 3.6 V, 1.32 V | -40 C | best case |
 | ff_hot | fast | 3.6 V, 1.32 V | 125 C | best case |
 
+## Power-up order
+
+VDD comes up first, or together with the references, VCM, IBIAS and the inputs, never after them. Every pmos
+switch has its n-well on VDD, so a pin held above an unpowered VDD forward-biases the switches' p+ junctions and
+drives current out of the VDD pin. VDDD may come up at any time, since CLK, RST_N and START reach only gates. The
+benches and the conversion run ramp VDD, VDDD, the references, VCM, IBIAS and the inputs together over the first
+microsecond.
+
+With VDD and VDDD at 0 V and every other pin at its full value (VREFP, VREFN and VCM through 10 Ohm, the inputs
+at +0.999 V through 1 kOhm, CLK high), `make power-down` on the schematic blocks and the extracted SHA gave the
+currents below, positive into the pin.
+
+| Pin | tt, mA | ss_hot, mA |
+|---|---|---|
+| VDD | -26.47 | -30.36 |
+| VDDD | 0 | 0 |
+| VREFP | 7.20 | 7.49 |
+| VREFN | 1.05 | 1.94 |
+| VCM | 16.87 | 19.33 |
+| INP | 1.09 | 1.21 |
+| INN | 0.26 | 0.39 |
+| CLK | under 1 nA | under 1 nA |
+
+IBIAS sinks its 10 uA at 2.13 V (tt) and 2.22 V (ss_hot) with VDD down.
+
 ## Operation
 
 - In c0 the SHA samples the pins during phi2. phic ties the hold capacitors' bottom plates to VCM after the OTA

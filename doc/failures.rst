@@ -346,6 +346,19 @@ Pins driven into an unpowered VDD
 - **Rerun.** ``make power-down CORNER=ss_hot`` prints the current into every pin with VDD at 0 V, and
   ``signoff sim signoff/adc.toml startup --corner ss_hot --samples 0`` the start-up.
 
+Offset read before the ramped common modes settled
+--------------------------------------------------
+
+- **Failed.** In the clean-clone ``.ci/run`` of d77789c the offset row read -189 to +153 LSB at 3 sigma, with
+  single samples from -174 to +93 LSB. Every other row that had been met was still met.
+- **Cause.** The offset deck was cut to 3.1 us and read its two levels in clocks 7 and 8, 0.4 us after the common
+  modes had settled with the pins at full value from the start. With the references, VCM and IBIAS ramping with
+  VDD the common modes settle only 3.0 us after the ramp starts, so the levels were read while they still moved.
+  We had rerun the startup, sha, mdac, model and convert benches on the ramped decks, and not the offset bench.
+- **Fix.** The offset deck runs 4.45 us and reads in clocks 11 and 12, as the other benches do after ten clocks.
+  The sha-modes decks read three clocks later for the same reason.
+- **Rerun.** ``signoff sim signoff/adc.toml offset --corner tt -j 8`` (30 samples of about 3.5 minutes of one core).
+
 Planted phic fault missed with the drawn SHA
 --------------------------------------------
 

@@ -21,9 +21,9 @@ vinn inn_source 0 pwl(0 0 1u 1.65)
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 * ngspice would cap the step at the print step, so the conversion bench's 5 ns limit is given.
-* The two levels are read in clocks 7 and 8, two clocks earlier than the other benches. With KLU at reltol 1e-3 this moved a
-* mismatch sample's offset by 0.012 LSB at tt, and the kept deck was not compared alone.
-tran 1n 3.1u 0 5n
+* The two levels are read in clocks 11 and 12, as in the other benches, since with the pins ramping with VDD the
+* common modes settle 3.0 us after the ramp starts and a read in clocks 7 and 8 gave offsets of over 100 LSB.
+tran 1n 4.45u 0 5n
 wrdata offset.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 * CPU TIME
 * ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.

@@ -22,7 +22,7 @@ xcw_phi2_b phi2_b 0 cparasitic c=60f
 
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n)
-tran 1n 3.6u 0 5n
+tran 1n 4.6u 0 5n
 wrdata sha_modes.txt v(inp) v(inn) v(hold_p) v(hold_n)
 * CPU TIME
 * ngspice puts its own process id for $$, so this prints its own accounting line, which make cost reads.

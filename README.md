@@ -20,49 +20,72 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 ## Results
 
 The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
-capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Each figure below
-comes from a single-bench `signoff sim CONFIG BENCH --corner C` run, one bench at one corner, or, where the last
-column says .ci/run, from the clean-clone `.ci/run` of 2260f95 with the extracted SHA, which passed every row at every corner and
-caught every planted fault.
-The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters that its bench characterises at the same corner from a short transient of five held residues on the extracted SHA (`tb/characterise.sp`) and from the noise bench's `.noise` run. The worst column is the worst of the five locked corners.
+capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Where the last
+column says .ci/run, a figure comes from the clean-clone `.ci/run` of d77789c with the extracted SHA. That run met
+every row at every corner but three. The two drift rows are missed and stand on `signoff/pending`. The offset row
+read -189 to +153 LSB, since the offset deck still read its levels in clocks 7 and 8 while the pins now ramp with
+VDD and the common modes settle only 3.0 us after the ramp starts. The deck now reads in clocks 11 and 12, and the
+offset row comes from a single-bench `signoff sim signoff/adc.toml offset --corner tt` on that deck. No whole
+`.ci/run` has run on the longer offset deck yet.
+The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters
+that its bench characterises at the same corner from a short transient of five held residues on the extracted SHA
+(`tb/characterise.sp`), from the noise bench's `.noise` run and from the comparator bench's threshold search under
+eight mismatch seeds. The worst column is the worst of the five locked corners, and the margin is the distance from
+that figure to the limit.
 
-| Row | Limit | tt | Worst (corner) | Bench, source |
-|---|---|---|---|---|
-| SHA hold error, fitted gain removed | 0.5 mV | 0.244 mV | 0.449 mV (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
-| SHA hold error with phic tied low (recorded) | none | 0.114 mV | 0.283 mV (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
-| SHA absolute hold gain (recorded) | none | 0.9988 | 0.9984 (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
-| MDAC residue error, SHA sampling the residue | 0.5 mV | 0.135 mV | 0.144 mV (ff_hot) | mdac, drawn SHA, .ci/run |
-| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -6.44 LSB | tt only, as the lock sets it | offset, drawn SHA, .ci/run |
-| Input-referred noise, estimate | 400 uV | 321 uV | 361 uV (ff_hot) | noise, schematic OTAs, .ci/run |
-| Power while converting | 4 mW (2 mW stretch) | 1.44 mW | tt only, as the specification states it | convert, drawn SHA, .ci/run. A single-bench run at ff_cold gave 1.60 mW |
-| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 1.232 LSB (ss_hot, -0.9985 V gave 2) | convert, drawn SHA, .ci/run |
-| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 82.4 deg | 71.3 deg (ff_hot) | stability, schematic OTA with the drawn output load, .ci/run |
-| SHA OTA phase margin, common mode | 45 deg | 83.2 deg | 79.4 deg (ff_hot) | stability, as above, .ci/run |
-| MDAC OTA phase margin, differential | 60 deg | 81.2 deg | 75.9 deg (ff_hot) | stability, schematic, .ci/run |
-| MDAC OTA phase margin, common mode | 45 deg | 77.5 deg | 74.9 deg (ff_hot) | stability, schematic, .ci/run |
-| Start-up to settled bias and common modes | 10 us | 1.68 us | 2.01 us (ss_hot) | startup, drawn SHA, .ci/run |
-| Least non-overlap gap of the clock generator | 2 ns | 3.42 ns | 2.70 ns (ff_cold) | clockgen, schematic, .ci/run |
-| Largest clock generator node beyond a rail | 300 mV | 113 mV | 158 mV (ss_cold) | clockgen, schematic, .ci/run |
-| Comparator resolution at 1 mV overdrive | 6 ns | 1.57 ns | 2.43 ns (ss_hot) | comparator, schematic, .ci/run |
-| Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | comparator, schematic, .ci/run |
-| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -36.0 to 38.5 mV | 42.9 mV (ff_hot) | comparator, schematic, .ci/run |
-| Largest inner comparator node beyond a rail (own row) | 300 mV | 225 mV | 257 mV (ff_cold) | comparator, schematic, .ci/run |
-| Comparator kickback on the SHA output | 25 mV | 8.3 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
-| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
-| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
-| INL, worst of 32 mismatch draws | 1 LSB | 0.57 LSB | 0.75 LSB (ss_hot), 0.71 before the short characterisation | model with the extracted SHA's gain, .ci/run |
-| DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, .ci/run |
-| Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, .ci/run |
-| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.47 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
-| Model against transistors, nine DC inputs | 1 LSB | 0 LSB | 1 LSB (ss_hot) | convert with the model characterised at its corner, .ci/run |
-| Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
-| Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
-| Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 264.04 ns | no corner | flow, routed netlist, .ci/run |
-| Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.188 ns | no corner | flow, routed netlist, .ci/run |
-| Sequencer detailed-route violations | 0 | 0 | no corner | flow, routed netlist, .ci/run |
+| Row | Limit | tt | Worst (corner) | Margin at the worst corner | Bench, source |
+|---|---|---|---|---|---|
+| SHA hold error, fitted gain removed | 0.5 mV | 0.134 mV | 0.260 mV (ss_cold) | 0.240 mV | sha.toml sha, drawn SHA, .ci/run |
+| SHA hold error with phic tied low (recorded) | none | 0.051 mV | 0.064 mV (ss_hot) | no limit | sha.toml sha, drawn SHA, .ci/run |
+| SHA absolute hold gain (recorded) | none | 0.99902 | 0.99898 (ff_hot) | no limit | sha.toml sha, drawn SHA, .ci/run |
+| SHA held value's movement over the last tenth of phi1 (own row) | 0.05 mV | 0.0035 mV | 0.0996 mV (ss_hot) | -0.0496 mV | sha.toml sha, drawn SHA, .ci/run |
+| MDAC residue error, SHA sampling the residue | 0.5 mV | 0.141 mV | 0.157 mV (ff_hot) | 0.343 mV | mdac, drawn SHA, .ci/run |
+| MDAC residue's movement over the last tenth of phi2 (own row) | 0.05 mV | 0.137 mV | 0.137 mV (tt) | -0.087 mV | mdac, drawn SHA, .ci/run |
+| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -4.97 to 5.58 LSB | tt only, as the lock sets it | 2.42 LSB | offset, drawn SHA, single-bench run on the 4.45 us deck |
+| Input-referred noise, estimate | 400 uV | 354.9 uV | 394.8 uV (ff_hot) | 5.2 uV | noise, schematic OTAs, .ci/run |
+| Power while converting | 4 mW (2 mW stretch) | 1.687 mW | tt only, as the specification states it | 2.313 mW, 0.313 mW to the stretch | convert, drawn SHA, .ci/run |
+| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 85.8 deg | 74.3 deg (ff_hot) | 14.3 deg | stability, schematic OTA with the drawn output load, .ci/run |
+| SHA OTA phase margin, common mode | 45 deg | 75.7 deg | 71.3 deg (ff_hot) | 26.3 deg | stability, as above, .ci/run |
+| MDAC OTA phase margin, differential | 60 deg | 82.2 deg | 76.9 deg (ff_hot) | 16.9 deg | stability, schematic, .ci/run |
+| MDAC OTA phase margin, common mode | 45 deg | 71.6 deg | 68.0 deg (ff_hot) | 23.0 deg | stability, schematic, .ci/run |
+| Start-up to settled bias and common modes | 10 us | 3.01 us | 3.01 us (tt, ss_cold) | 6.99 us | startup, drawn SHA, .ci/run |
+| Least non-overlap gap of the clock generator, complements included | 2 ns | 3.35 ns | 2.67 ns (ff_cold) | 0.67 ns | clockgen, schematic, .ci/run |
+| Largest clock generator node beyond a rail | 300 mV | 115 mV | 158 mV (ss_cold) | 142 mV | clockgen, schematic, .ci/run |
+| Comparator resolution at 1 mV overdrive | 6 ns | 1.57 ns | 2.43 ns (ss_hot) | 3.57 ns | comparator, schematic, .ci/run |
+| Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | 0 | comparator, schematic, .ci/run |
+| Comparator offset, larger of the two, mean +- 3 sigma of 30 samples | 60 mV | -36.0 to 38.5 mV | 42.9 mV (ff_hot) | 17.1 mV | comparator, schematic, .ci/run |
+| Largest inner comparator node beyond a rail (own row) | 300 mV | 225 mV | 257 mV (ff_cold) | 43 mV | comparator, schematic, .ci/run |
+| Comparator kickback on the SHA output | 25 mV | 8.3 mV | 10.3 mV (ff_hot) | 14.7 mV | comparator, schematic, .ci/run |
+| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | 1.42 ns | levels, schematic, .ci/run |
+| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | 3.31 ns | levels, schematic, .ci/run |
+| INL, worst of 32 mismatch draws | 1 LSB | 0.54 LSB | 0.57 LSB (ff_hot) | 0.43 LSB | model with the extracted SHA's gain, .ci/run |
+| DNL, worst of 32 mismatch draws | 0.75 LSB | 0.40 LSB | 0.45 LSB (ff_hot) | 0.30 LSB | model, as above, .ci/run |
+| Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | 0 | model, as above, .ci/run |
+| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.22 dB | 58.85 dB (ff_hot) | 2.85 dB | model, as above, .ci/run |
+| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 0.232 LSB (all five) | 1.768 LSB | convert, drawn SHA, .ci/run |
+| Model against transistors, nine DC inputs | 1 LSB | 1 LSB | 1 LSB (tt) | 0 LSB | convert with the model characterised at its corner, .ci/run |
+| Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |
+| Sequencer outputs unknown after reset | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |
+| Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 264.04 ns | no corner | 264.04 ns | flow, routed netlist, .ci/run |
+| Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.188 ns | no corner | 0.188 ns | flow, routed netlist, .ci/run |
+| Sequencer detailed-route violations | 0 | 0 | no corner | 0 | flow, routed netlist, .ci/run |
 
-The drawn SHA measures 548 by 145 um (79,226 um2) with its dummy ring, from `signoff run signoff/sha.toml`
-in the clean-clone `.ci/run`, which also gave zero DRC errors and an LVS match. The full `signoff run` of both configurations at all five corners, mismatch included, is what `.ci/run`
+We aim at a quarter of each limit as margin. These rows miss that aim.
+
+| Row | Aim | Figure |
+|---|---|---|
+| SHA held value's movement, phi1 | 0.0375 mV | 0.0996 mV at ss_hot, above the limit too |
+| MDAC residue's movement, phi2 | 0.0375 mV | 0.137 mV at tt, above the limit too |
+| Input-referred noise | 300 uV | 394.8 uV at ff_hot |
+| Largest inner comparator node beyond a rail | 225 mV | 257 mV at ff_cold |
+| Model against transistors | 0.75 LSB | 1 LSB at tt, ss_cold and ff_cold |
+| Power, against the 2 mW stretch | 1.5 mW | 1.687 mW at tt |
+
+Every phase margin is above the 65 deg aim, the least 68.0 deg (MDAC common mode at ff_hot), and the least clock
+gap is 2.67 ns against the 2.5 ns aim.
+
+The drawn SHA measures 567 by 145 um (82,002 um2) with its dummy ring, from `signoff run signoff/sha.toml`
+in the clean-clone `.ci/run` of cf4388d, which also gave zero DRC errors and an LVS match. The full `signoff run` of both configurations at all five corners, mismatch included, is what `.ci/run`
 does; its time is below.
 
 ### Records outside CI
@@ -97,8 +120,8 @@ VDD and VDDD at opposite limits. Every row was met at every point, and both conv
 `doc/crossings.rst` has the table.
 
 `make sha-modes` ran the SHA's held value at zero input, with phic and with phic tied low, under the same 30
-mismatch seeds on the circuit of 08e00b8 (`make sha-modes CORNER=C JOBS=4`, the extracted SHA core with the
-schematic bias block, clock generator and level shifters). Each sample takes about 70 s of CPU. No limit applies
+mismatch seeds on the circuit and decks of cf4388d, before the pins ramped with VDD (`make sha-modes CORNER=C
+JOBS=4`, the extracted SHA core with the schematic bias block, clock generator and level shifters). Each sample takes about 70 s of CPU. No limit applies
 to either mode alone. The converter's offset row, 8 LSB or 15.6 mV, holds the whole core.
 
 | Corner | With phic, mean | With phic, sigma | With phic, mean +- 3 sigma | Phic tied low, mean | Phic tied low, sigma | Phic tied low, mean +- 3 sigma |
@@ -171,8 +194,8 @@ device draws. `make plots` writes the datasheet's plots in
   a NaN at ff_cold, which `doc/accuracy.rst` records with the accuracy check of every change.
 - The model's SHA gain, capacitor ratio and MDAC gain error come from `tb/characterise.sp`, five held residues
   from -0.999 V to +0.999 V in 6.9 us, which the model and convert benches each run at their corner.
-- The sha, mdac and characterisation decks read their first level after ten clocks, since the common modes
-  settle up to 3.0 us after the ramp starts.
+- The sha, mdac, characterisation and offset decks read their first level after ten clocks, since the common
+  modes settle up to 3.0 us after the ramp starts.
 - The stability bench starts Newton from nodesets at each OTA node's tt level, so its operating point is a DC
   solution at every corner, and its post fails the bench when a common mode or tail current leaves its window.
 - Noise is an estimate. ngspice has no periodic noise analysis, so `noise` adds kT/C of the sampling capacitors to
@@ -184,10 +207,19 @@ We hold the sign-off to a budget of 30 minutes on eight cores and 240 core-minut
 two cores still lands a change within CI's two hours. `.ci/run` prints its own wall time and the CPU time of all
 that it ran at its end. `make cost` tables each bench's ngspice CPU time from the last sign-off.
 
-The clean-clone `.ci/run` of 2260f95, with an empty HOME and nothing else on the 8 cores, took 5024 s
-(83 min 44 s) of wall time and 36055 s of CPU, 601 core-minutes. Both sign-offs ran side by
-side, with a load near 19. The review's clean clone of the landed tree with the lock copied took 6778 s and 796
-core-minutes. Neither goal is met, and ci-time stays on `signoff/pending`.
+The clean-clone `.ci/run` of cf4388d, with an empty HOME and nothing else on the 8 cores, took 5108 s
+(85 min 8 s) of wall time and 36942 s of CPU, 616 core-minutes, with both sign-offs side by side at a load near
+24. The one of d77789c took 5743 s and 634 core-minutes, and its last 14 minutes shared the cores with an offset
+run and two sweeps started beside it, so its wall time overstates the run's own. The clean-clone run of 2260f95
+took 5024 s and 601 core-minutes, and the review's clean clone of the landed tree with the lock copied 6778 s and
+796 core-minutes. Neither goal is met, and ci-time stays on `signoff/pending`.
+
+Against 2260f95, `make cost` on the run of d77789c gives the sha bench 61.0 core-minutes against 52.3 and the
+mdac bench 52.5 against 46.7, for the +-0.999 V levels and their longer decks, and the phic_polarity fault's
+reruns 59.1 against 46.3. The model bench takes 38.5 against 29.7 and the missing_cs_unit fault's reruns 37.1
+against 23.9, for the comparator bench's threshold search under eight mismatch seeds at each corner, about 7 s of
+one core a seed. The offset deck now runs 4.45 us in place of 3.1 us, which at 68.0 core-minutes for the shorter
+deck adds about 30, not yet measured in a whole run. The table below is the earlier comparison.
 
 | Bench | Before, core-minutes | After, core-minutes | What changed |
 |---|---|---|---|
@@ -204,10 +236,6 @@ core-minutes. Neither goal is met, and ci-time stays on `signoff/pending`.
 | stability and noise, 5 corners | in the rest | 1.0 | none |
 | levels, logic, flow, the addition_sign fault, the tests, signoff and Python | 50 with stability and noise | not counted by `make cost` | |
 | total | 796 | 582 in ngspice, 601 in all | |
-
-The model bench now also runs the comparator bench's threshold search under eight mismatch seeds at its corner,
-about 7 s of one core a seed, so 0.9 core-minutes a corner and 9 core-minutes with the missing_cs_unit fault's
-reruns.
 
 "Before" is the review's figure, read from the process table every 15 s. "After" is `make cost` on the clean-clone
 run of 2260f95, the CPU of the ngspice processes over 60.

@@ -91,46 +91,50 @@ IBIAS sinks its 10 uA at 2.13 V (tt) and 2.22 V (ss_hot) with VDD down.
 
 ## Electrical characteristics
 
-Every row of the specification and the project's own rows, with the typical figure, the worst of the five corners
-and the run that made it. ".ci/run" is the clean-clone `.ci/run` of 2260f95, which passed every row at every corner and
-caught every planted fault. Transistor figures come from the schematics
-with the extracted SHA core, and INL, DNL, missing codes and SNDR from the real-number model with parameters
-characterised at the same corner. The README gives the same table.
+Every row of the specification and the project's own rows, with the typical figure, the worst of the five corners,
+the margin there and the run that made it. ".ci/run" is the clean-clone `.ci/run` of d77789c. That run missed the
+two drift rows and the offset row, whose deck read its levels before the common modes had settled with the pins
+ramping with VDD. The offset row comes from a single-bench run on the deck that reads two clocks later. Transistor
+figures come from the schematics with the extracted SHA core, and INL, DNL, missing codes and SNDR from the
+real-number model with parameters characterised at the same corner. The README gives the same table, with the rows
+that miss a quarter of their limit as margin.
 
-| Row | Limit | tt | Worst (corner) | Bench, source |
-|---|---|---|---|---|
-| SHA hold error, fitted gain removed | 0.5 mV | 0.244 mV | 0.449 mV (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
-| SHA hold error with phic tied low (recorded) | none | 0.114 mV | 0.283 mV (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
-| SHA absolute hold gain (recorded) | none | 0.9988 | 0.9984 (ss_hot) | sha.toml sha, drawn SHA, .ci/run |
-| MDAC residue error, SHA sampling the residue | 0.5 mV | 0.135 mV | 0.144 mV (ff_hot) | mdac, drawn SHA, .ci/run |
-| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -6.44 LSB | tt only, as the lock sets it | offset, drawn SHA, .ci/run |
-| Input-referred noise, estimate | 400 uV | 321 uV | 361 uV (ff_hot) | noise, schematic OTAs, .ci/run |
-| Power while converting | 4 mW (2 mW stretch) | 1.44 mW | tt only, as the specification states it | convert, drawn SHA, .ci/run. A single-bench run at ff_cold gave 1.60 mW |
-| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 1.232 LSB (ss_hot, -0.9985 V gave 2) | convert, drawn SHA, .ci/run |
-| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 82.4 deg | 71.3 deg (ff_hot) | stability, schematic OTA with the drawn output load, .ci/run |
-| SHA OTA phase margin, common mode | 45 deg | 83.2 deg | 79.4 deg (ff_hot) | stability, as above, .ci/run |
-| MDAC OTA phase margin, differential | 60 deg | 81.2 deg | 75.9 deg (ff_hot) | stability, schematic, .ci/run |
-| MDAC OTA phase margin, common mode | 45 deg | 77.5 deg | 74.9 deg (ff_hot) | stability, schematic, .ci/run |
-| Start-up to settled bias and common modes | 10 us | 1.68 us | 2.01 us (ss_hot) | startup, drawn SHA, .ci/run |
-| Least non-overlap gap of the clock generator | 2 ns | 3.42 ns | 2.70 ns (ff_cold) | clockgen, schematic, .ci/run |
-| Largest clock generator node beyond a rail | 300 mV | 113 mV | 158 mV (ss_cold) | clockgen, schematic, .ci/run |
-| Comparator resolution at 1 mV overdrive | 6 ns | 1.57 ns | 2.43 ns (ss_hot) | comparator, schematic, .ci/run |
-| Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | comparator, schematic, .ci/run |
-| Comparator offset, larger of the two, 3 sigma of 30 samples | 60 mV | -36.0 to 38.5 mV | 42.9 mV (ff_hot) | comparator, schematic, .ci/run |
-| Largest inner comparator node beyond a rail (own row) | 300 mV | 225 mV | 257 mV (ff_cold) | comparator, schematic, .ci/run |
-| Comparator kickback on the SHA output | 25 mV | 8.3 mV | 10.3 mV (ff_hot) | comparator, schematic, .ci/run |
-| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | levels, schematic, .ci/run |
-| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | levels, schematic, .ci/run |
-| INL, worst of 32 mismatch draws | 1 LSB | 0.57 LSB | 0.75 LSB (ss_hot), 0.71 before the short characterisation | model with the extracted SHA's gain, .ci/run |
-| DNL, worst of 32 mismatch draws | 0.75 LSB | 0.45 LSB | 0.55 LSB (ss_hot) | model, as above, .ci/run |
-| Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | model, as above, .ci/run |
-| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.19 dB | 58.47 dB (ss_hot), so the stretch row is missed at ss_hot and ff_hot | model, as above, .ci/run |
-| Model against transistors, nine DC inputs | 1 LSB | 0 LSB | 1 LSB (ss_hot) | convert with the model characterised at its corner, .ci/run |
-| Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
-| Sequencer outputs unknown after reset | 0 | 0 | no corner | logic, RTL in Icarus, .ci/run |
-| Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 264.04 ns | no corner | flow, routed netlist, .ci/run |
-| Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.188 ns | no corner | flow, routed netlist, .ci/run |
-| Sequencer detailed-route violations | 0 | 0 | no corner | flow, routed netlist, .ci/run |
+| Row | Limit | tt | Worst (corner) | Margin at the worst corner | Bench, source |
+|---|---|---|---|---|---|
+| SHA hold error, fitted gain removed | 0.5 mV | 0.134 mV | 0.260 mV (ss_cold) | 0.240 mV | sha.toml sha, drawn SHA, .ci/run |
+| SHA hold error with phic tied low (recorded) | none | 0.051 mV | 0.064 mV (ss_hot) | no limit | sha.toml sha, drawn SHA, .ci/run |
+| SHA absolute hold gain (recorded) | none | 0.99902 | 0.99898 (ff_hot) | no limit | sha.toml sha, drawn SHA, .ci/run |
+| SHA held value's movement over the last tenth of phi1 (own row) | 0.05 mV | 0.0035 mV | 0.0996 mV (ss_hot) | -0.0496 mV | sha.toml sha, drawn SHA, .ci/run |
+| MDAC residue error, SHA sampling the residue | 0.5 mV | 0.141 mV | 0.157 mV (ff_hot) | 0.343 mV | mdac, drawn SHA, .ci/run |
+| MDAC residue's movement over the last tenth of phi2 (own row) | 0.05 mV | 0.137 mV | 0.137 mV (tt) | -0.087 mV | mdac, drawn SHA, .ci/run |
+| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -4.97 to 5.58 LSB | tt only, as the lock sets it | 2.42 LSB | offset, drawn SHA, single-bench run on the 4.45 us deck |
+| Input-referred noise, estimate | 400 uV | 354.9 uV | 394.8 uV (ff_hot) | 5.2 uV | noise, schematic OTAs, .ci/run |
+| Power while converting | 4 mW (2 mW stretch) | 1.687 mW | tt only, as the specification states it | 2.313 mW, 0.313 mW to the stretch | convert, drawn SHA, .ci/run |
+| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 85.8 deg | 74.3 deg (ff_hot) | 14.3 deg | stability, schematic OTA with the drawn output load, .ci/run |
+| SHA OTA phase margin, common mode | 45 deg | 75.7 deg | 71.3 deg (ff_hot) | 26.3 deg | stability, as above, .ci/run |
+| MDAC OTA phase margin, differential | 60 deg | 82.2 deg | 76.9 deg (ff_hot) | 16.9 deg | stability, schematic, .ci/run |
+| MDAC OTA phase margin, common mode | 45 deg | 71.6 deg | 68.0 deg (ff_hot) | 23.0 deg | stability, schematic, .ci/run |
+| Start-up to settled bias and common modes | 10 us | 3.01 us | 3.01 us (tt, ss_cold) | 6.99 us | startup, drawn SHA, .ci/run |
+| Least non-overlap gap of the clock generator, complements included | 2 ns | 3.35 ns | 2.67 ns (ff_cold) | 0.67 ns | clockgen, schematic, .ci/run |
+| Largest clock generator node beyond a rail | 300 mV | 115 mV | 158 mV (ss_cold) | 142 mV | clockgen, schematic, .ci/run |
+| Comparator resolution at 1 mV overdrive | 6 ns | 1.57 ns | 2.43 ns (ss_hot) | 3.57 ns | comparator, schematic, .ci/run |
+| Comparator wrong decisions at 1 mV overdrive | 0 | 0 | 0 (all five) | 0 | comparator, schematic, .ci/run |
+| Comparator offset, larger of the two, mean +- 3 sigma of 30 samples | 60 mV | -36.0 to 38.5 mV | 42.9 mV (ff_hot) | 17.1 mV | comparator, schematic, .ci/run |
+| Largest inner comparator node beyond a rail (own row) | 300 mV | 225 mV | 257 mV (ff_cold) | 43 mV | comparator, schematic, .ci/run |
+| Comparator kickback on the SHA output | 25 mV | 8.3 mV | 10.3 mV (ff_hot) | 14.7 mV | comparator, schematic, .ci/run |
+| CLK, SAMPLE, LAST shifter delay, four supply pairings | 5 ns | 2.39 ns | 3.58 ns (ss_hot) | 1.42 ns | levels, schematic, .ci/run |
+| H, L shifter delay, four supply pairings | 5 ns | 1.29 ns | 1.69 ns (ss_hot) | 3.31 ns | levels, schematic, .ci/run |
+| INL, worst of 32 mismatch draws | 1 LSB | 0.54 LSB | 0.57 LSB (ff_hot) | 0.43 LSB | model with the extracted SHA's gain, .ci/run |
+| DNL, worst of 32 mismatch draws | 0.75 LSB | 0.40 LSB | 0.45 LSB (ff_hot) | 0.30 LSB | model, as above, .ci/run |
+| Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | 0 | model, as above, .ci/run |
+| SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.22 dB | 58.85 dB (ff_hot) | 2.85 dB | model, as above, .ci/run |
+| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 0.232 LSB (all five) | 1.768 LSB | convert, drawn SHA, .ci/run |
+| Model against transistors, nine DC inputs | 1 LSB | 1 LSB | 1 LSB (tt) | 0 LSB | convert with the model characterised at its corner, .ci/run |
+| Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |
+| Sequencer outputs unknown after reset | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |
+| Sequencer setup slack, slow and fast libraries, 5 % derate | 0 ns | 264.04 ns | no corner | 264.04 ns | flow, routed netlist, .ci/run |
+| Sequencer hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.188 ns | no corner | 0.188 ns | flow, routed netlist, .ci/run |
+| Sequencer detailed-route violations | 0 | 0 | no corner | 0 | flow, routed netlist, .ci/run |
 
 ## Offset-cancelling SHA against the conventional mode
 
@@ -140,23 +144,25 @@ removed, so each keeps its offset.
 
 | Corner | Hold error with phic | Hold error, phic tied low | Absolute hold gain with phic |
 |---|---|---|---|
-| tt | 0.244 mV | 0.114 mV | 0.99880 |
-| ss_cold | 0.357 mV | 0.144 mV | 0.99886 |
-| ss_hot | 0.449 mV | 0.283 mV | 0.99842 |
-| ff_cold | 0.087 mV | 0.052 mV | 0.99900 |
-| ff_hot | 0.176 mV | 0.123 mV | 0.99888 |
+| tt | 0.134 mV | 0.051 mV | 0.99902 |
+| ss_cold | 0.260 mV | 0.041 mV | 0.99921 |
+| ss_hot | 0.208 mV | 0.064 mV | 0.99902 |
+| ff_cold | 0.040 mV | 0.033 mV | 0.99904 |
+| ff_hot | 0.076 mV | 0.063 mV | 0.99898 |
 
-These come from the sha bench of the clean-clone `.ci/run` of a486ba1, on the extracted SHA. The limit of the
-row with phic is 0.5 mV. The conventional figure has no limit.
+These come from the sha bench of the clean-clone `.ci/run` of d77789c, on the extracted SHA, over +-0.999 V.
+The limit of the row with phic is 0.5 mV. The conventional figure has no limit.
 
 phic makes the stored charge Ch (Vin - VCM) independent of the OTA's virtual ground and of the charge that the
-auto-zero switches release as they open. With over 100 dB of OTA gain both effects are small, and the conventional
-mode gives the lower hold error at every corner, since it also stores the OTA's own offset on the hold capacitors and
-cancels it, which phic does not. We keep the phic port because it is the technique that the specification names,
+auto-zero switches release as they open. The SHA's loop gain in hold is 96.3 to 103.1 dB in the stability bench
+of the same run, so both effects are small, and the conventional mode gives the lower hold error at every corner,
+since it also stores the OTA's own offset on the hold capacitors and cancels it, which phic does not. We keep the
+phic port because it is the technique that the specification names,
 and the offset row carries its offset. Tying phic and phic_b low gives the conventional mode from the same cell.
 
 The held value at zero input in both modes under the same 30 mismatch seeds comes from `make sha-modes` on the
-circuit of 08e00b8, the extracted SHA core with the schematic bias block, clock generator and level shifters.
+circuit and decks of cf4388d, before the pins ramped with VDD, with the extracted SHA core and the schematic bias
+block, clock generator and level shifters.
 
 | Corner | With phic, mean | With phic, sigma | With phic, mean +- 3 sigma | Phic tied low, mean | Phic tied low, sigma | Phic tied low, mean +- 3 sigma |
 |---|---|---|---|---|---|---|
@@ -165,14 +171,16 @@ circuit of 08e00b8, the extracted SHA core with the schematic bias block, clock 
 | ff_cold | 0.250 mV | 1.446 mV | -4.087 to 4.587 mV | 0.064 mV | 0.034 mV | -0.039 to 0.167 mV |
 
 With phic the OTA's offset stays in the held value, and its sigma is 22 to 42 times that of the conventional mode.
-At over 95 dB of OTA gain the virtual-ground error that phic removes is a few uV, so phic buys no accuracy here.
+At that gain the virtual-ground error that phic removes is a few uV, so phic buys no accuracy here.
 The phic SHA's 4.6 mV at worst is 2.3 LSB of the converter's 8 LSB offset limit.
 
 ## Timing
 
 The clock generator makes every edge from the two edges of CLK by delay chains. The table gives each edge at tt
 after the level-shifted CLK edge, from the clockgen bench of the clean-clone `.ci/run` of a486ba1 (schematic).
-The least gap between edges that must not overlap is 3.42 ns at tt and 2.70 ns at ff_cold, against 2 ns.
+The least gap between edges that must not overlap, with each pmos half's complement edge included, is 3.35 ns at
+tt and 2.67 ns at ff_cold against 2 ns, from the clockgen bench of the clean-clone `.ci/run` of d77789c with every
+gate that each phase drives in the converter on it.
 
 | After CLK rises | ns | Edge |
 |---|---|---|
@@ -238,7 +246,7 @@ drawn yet. `doc/sha_layout.png` shows the core.
 | Resolution, rate | 8 bits, 100 kS/s | 10 bits, 250 kS/s | telemetry of a power-management chip |
 | Process, supply | 0.6 um CMOS, 3 V | SG13G2 sg13_hv, 3.0 to 3.6 V | the chip's process and analog supply |
 | Input range | 0.5 Vpp | 2 Vpp differential | more signal against the same kT/C |
-| OTA gain | 48 dB | over 100 dB, two stages | phic cancels offset but not residue gain error, and 10 bits need the gain |
+| OTA gain | 48 dB | over 95 dB, two stages | phic cancels offset but not residue gain error, and 10 bits need the gain |
 | Comparators | one per decision level | two StrongARM with SR latches | 1.5-bit redundancy absorbs their offset |
 | Sequencer | logic on the same supply | SystemVerilog on 1.2 V cells, with level shifters | the chip's digital supply and flow |
 

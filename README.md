@@ -119,9 +119,15 @@ and with the passives at the opposite corner to the transistors, and two whole c
 VDD and VDDD at opposite limits. Every row was met at every point, and both conversions gave 0.232 LSB.
 `doc/crossings.rst` has the table.
 
+`make power-down` ran at tt and ss_hot on the decks of d77789c. With VDD and VDDD at 0 V and every other pin at
+full value, 26.5 mA (tt) and 30.4 mA (ss_hot) flow out of the VDD pin, most of it from VCM and VREFP through the
+pmos switches' well junctions. The datasheet gives the current of every pin and the power-up order.
+
 `make sha-modes` ran the SHA's held value at zero input, with phic and with phic tied low, under the same 30
 mismatch seeds on the circuit and decks of cf4388d, before the pins ramped with VDD (`make sha-modes CORNER=C
-JOBS=4`, the extracted SHA core with the schematic bias block, clock generator and level shifters). Each sample takes about 70 s of CPU. No limit applies
+JOBS=4`, the extracted SHA core with the schematic bias block, clock generator and level shifters). On the
+ramped decks, which read three clocks later, only the first two seeds ran at tt (`--samples 2`), giving -0.72 and
++0.77 mV with phic and 0.029 and 0.059 mV with phic tied low. Each sample takes about 70 s of CPU. No limit applies
 to either mode alone. The converter's offset row, 8 LSB or 15.6 mV, holds the whole core.
 
 | Corner | With phic, mean | With phic, sigma | With phic, mean +- 3 sigma | Phic tied low, mean | Phic tied low, sigma | Phic tied low, mean +- 3 sigma |

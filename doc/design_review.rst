@@ -159,8 +159,8 @@ Review of the drawn SHA, the model and the sign-off run
 
 The landed converter was read as netlists, benches and measurement code, and its sign-off was run on a clean
 clone with the solver's statistics read on a copy of the startup deck. Entries 16 to 20, 22, 24 and 25 are
-covered here. Entry 21 is built as far as the sweep's inputs and its report of every stop, and its cause and its
-three corners are not run yet. Entry 23 is not built yet.
+covered here. Of entry 21 the sweep at three corners is built and run, and the stop's cause is not traced yet.
+Entry 23 is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +219,8 @@ three corners are not run yet. Entry 23 is not built yet.
      - The decks ramp the references, VCM, IBIAS and the inputs with VDD over the first microsecond. The
        datasheet states the power-up order, and ``make power-down`` prints the current into every pin with VDD
        and VDDD at 0 V, 30.4 mA out of the VDD pin at ss_hot.
-     - ``startup`` at every corner, the whole sign-off on the ramped decks, and the ``make power-down`` record in
-       the datasheet.
+     - ``startup`` at every corner, the clean-clone ``.ci/run`` of d77789c on the ramped decks with the offset
+       bench rerun on its later read (``doc/failures.rst``), and the ``make power-down`` record in the datasheet.
    * - The model drew each comparator's offset with 7 mV sigma from the kit's threshold matching, half of what the
        comparator bench measures.
      - minor
@@ -229,6 +229,15 @@ three corners are not run yet. Entry 23 is not built yet.
        parameters.
      - ``model`` at every corner, and the tests of the header swap and the offset reading in
        ``tests/test_model.py``.
+   * - One held-out conversion at ff_cold stopped in the solver near zero input, and the project's own nine
+       inputs were no proof that the run survives any input.
+     - major
+     - ``make sweep CORNER=C`` converts eighteen inputs drawn from seed 2026, both overloads each followed by a
+       normal input and four inputs within 4 mV of zero among them, and goes on past a stop to list it. At tt,
+       ss_cold and ff_cold every code lay within 0.035 LSB with no stop. The stop itself was not reproduced and
+       is not traced yet (``signoff/pending``, ff-cold-stop).
+     - ``convert`` at every corner, ``make sweep`` at three corners (README), and the tests of the sweep's
+       inputs and the stop reading in ``tests/test_convert.py``.
    * - ``cyclic/convert.py`` and ``cyclic/model.py`` imported each other.
      - minor
      - The setup check, the failure test of an ngspice log and the block deck writer sit in

@@ -90,26 +90,39 @@ does; its time is below.
 
 ### Records outside CI
 
-These ran once outside CI with the extracted SHA. `make sweep` ran on the circuit and deck of e3d72d2 with a
-fixed list of inputs, before it drew them from a seed and ramped the pins with VDD, and has not run since. The
+These ran once outside CI with the extracted SHA. `make sweep` ran on the circuit and decks of d77789c. The
 others but `make sha-modes` on the circuit of 06d9d08, before the sequencer tracked the pins in unused clocks. None
 of those was rerun on the OTAs of 08e00b8.
 
-`make sweep` converted eighteen DC inputs at tt in six transients of three, with +1.3 V and -1.3 V each followed by
-a normal input. No transient stopped, and every code lies within 0.539 LSB of its input, the conversions after
-each overload too. On 06d9d08 those two had given 692 and 512 (see `doc/failures.rst`).
+`make sweep` on d77789c converted the eighteen inputs of seed 2026 at tt, ss_cold and ff_cold, in six transients of
+three each, with +1.3 V and -1.3 V each followed by a normal input and four inputs within 4 mV of zero, two of
+them first in their transient. No transient stopped at any corner, every code lies within 0.035 LSB of its input at each corner,
+the conversions after each overload too, and the model gave the same code for every input.
 
-| Input V | Code | Ideal | Input V | Code | Ideal |
-|---|---|---|---|---|---|
-| -0.9501 | 26 | 25 | 0.2479 | 639 | 638 |
-| -0.8003 | 102 | 102 | 0.3981 | 715 | 715 |
-| -0.6507 | 179 | 178 | 0.5483 | 792 | 792 |
-| -0.5011 | 255 | 255 | 0.6985 | 869 | 869 |
-| -0.3513 | 332 | 332 | -1.3 | 0 | 0 |
-| -0.2017 | 408 | 408 | 0.8487, after -1.3 | 946 | 946 |
-| -0.0519 | 485 | 485 | 0.9689 | 1007 | 1008 |
-| 1.3 | 1023 | 1023 | 0.0013 | 512 | 512 |
-| 0.0977, after +1.3 | 561 | 562 | -0.9991 | 1 | 0 |
+| Input V | Ideal | tt | ss_cold | ff_cold |
+|---|---|---|---|---|
+| -0.6415 | 183 | 183 | 183 | 183 |
+| 1.3000 | 1023 | 1023 | 1023 | 1023 |
+| 0.2795 | 655 | 655 | 655 | 655 |
+| -0.0654 | 478 | 478 | 478 | 478 |
+| -1.3000 | 0 | 0 | 0 | 0 |
+| -0.2587 | 379 | 379 | 379 | 379 |
+| 0.0011 | 512 | 512 | 512 | 512 |
+| -0.2899 | 363 | 363 | 363 | 363 |
+| 0.0020 | 513 | 513 | 513 | 513 |
+| 0.5805 | 809 | 809 | 809 | 809 |
+| 0.0001 | 512 | 512 | 512 | 512 |
+| 0.8095 | 926 | 926 | 926 | 926 |
+| 0.0026 | 513 | 513 | 513 | 513 |
+| -0.6446 | 181 | 182 | 182 | 182 |
+| 0.3053 | 668 | 668 | 668 | 668 |
+| -0.4030 | 305 | 305 | 305 | 305 |
+| 0.9330 | 989 | 989 | 989 | 989 |
+| 0.8389 | 941 | 941 | 941 | 941 |
+
+The earlier `make sweep` on e3d72d2, with a fixed list of inputs at tt, also stopped nowhere, and every code lay
+within 0.539 LSB of its input. On 06d9d08 the conversions after +1.3 V and -1.3 V had given 692 and 512 (see
+`doc/failures.rst`).
 
 `make ripple` put 100 mV of 1.0278 MHz on VDD through nine conversions of 0.3017 V at tt. Every code was 666, the
 code of the three ripple-free conversions, so the spread and the shift are 0 LSB.

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from cyclic import measure, model
-from cyclic.simulation import ROOT, SimulationError, check_setup, ngspice_failed
+from cyclic.simulation import ROOT, SimulationError, check_setup, ngspice_failed, stop_reason
 
 PERIOD = 1 / 3e6
 RESET_END = 10 * PERIOD + PERIOD / 4   # 0.4 us longer than the slowest start-up, 2.01 us after the 1 us ramp
@@ -186,14 +186,6 @@ def groups(inputs):
     if not inputs:
         raise ConvertError("no inputs to convert")
     return [list(inputs[k:k + CONVERSIONS]) for k in range(0, len(inputs), CONVERSIONS)]
-
-
-def stop_reason(output):
-    """The first line of an ngspice log that tells why the run stopped."""
-    for line in output.splitlines():
-        if re.search(r"Timestep too small|simulation\(s\) aborted|^\s*(Error|ERROR)\b", line):
-            return line.strip()
-    return "no reason in the log"
 
 
 def simulate(folder, header, netlist, vdd, vddd, inputs, program, ripple=None, waves=False, keep_going=False):

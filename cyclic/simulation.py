@@ -25,8 +25,20 @@ def check_setup(environment):
             raise SimulationError(f"{path} is missing")
 
 
+# A line that tells why ngspice stopped
+STOP_LINE = r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted"
+
+
 def ngspice_failed(returncode, output):
-    return bool(returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", output))
+    return bool(returncode or re.search(STOP_LINE, output, re.MULTILINE))
+
+
+def stop_reason(output):
+    """The first line of an ngspice log that tells why the run stopped."""
+    for line in output.splitlines():
+        if re.search(STOP_LINE, line):
+            return line.strip()
+    return "no reason in the log"
 
 
 def block_deck(bench, header, netlist):

@@ -326,7 +326,7 @@ SHA fault reruns time-out under load
 - **Failed.** In the clean-clone ``.ci/run`` of cf4388d the phic_polarity fault of ``signoff/sha.toml`` gave no
   figure at ss_cold and ff_cold, since ngspice had not finished after 30 minutes. Its reruns at tt, ss_hot and
   ff_hot read 17.7, 18.2 and 14.7 mV of hold error, so the fault was caught where it ran.
-- **Cause.** With the +-0.999 V levels the sha deck runs 7.5 us and takes 12 to 14 minutes of one core, and the
+- **Cause.** With the +-0.999 V levels the sha deck runs 7.5 us and takes 11 to 14 minutes of one core, and the
   reruns came while the converter's conversions and offset samples held the 8 cores at a load near 24. The mdac
   deck takes as long.
 - **Fix.** The sha and mdac benches' time-out is 60 minutes.

@@ -22,7 +22,7 @@ vinn inn_source 0 pwl(0 0 1u 1.65)
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 * ngspice would cap the step at the print step, so the conversion bench's 5 ns limit is given.
 * The two levels are read in clocks 11 and 12, as in the other benches, since with the pins ramping with VDD the
-* common modes settle 3.0 us after the ramp starts and a read in clocks 7 and 8 gave offsets of over 100 LSB.
+* common modes settle 3.0 us after the ramp starts, and a read in clocks 7 and 8 gave -189 to +153 LSB at 3 sigma.
 tran 1n 4.45u 0 5n
 wrdata offset.txt v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic)
 * CPU TIME

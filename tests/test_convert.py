@@ -168,5 +168,13 @@ def test_sweep_inputs_are_fixed_and_hold_overloads_and_near_zero():
 
 def test_stop_reason_names_the_solver_line():
     log = "Note: trouble\nWarning: xyz\ndoAnalyses: TRAN:  Timestep too small; time = 7.50e-06, timestep = 1e-20\nend\n"
-    assert convert.stop_reason(log).startswith("doAnalyses: TRAN:  Timestep too small")
-    assert convert.stop_reason("all fine\n") == "no reason in the log"
+    assert simulation.stop_reason(log).startswith("doAnalyses: TRAN:  Timestep too small")
+    assert simulation.stop_reason("all fine\n") == "no reason in the log"
+
+
+def test_failure_test_and_stop_reason_read_the_same_lines():
+    for log in ("Error: no such vector\n", "TRAN:  Timestep too small; time = 1e-6\n", "simulation(s) aborted\n"):
+        assert simulation.ngspice_failed(0, log)
+        assert simulation.stop_reason(log) == log.strip()
+    assert not simulation.ngspice_failed(0, "a warning: Error in a comment\n")
+    assert simulation.ngspice_failed(1, "all fine\n")

@@ -336,13 +336,14 @@ Pins driven into an unpowered VDD
 ---------------------------------
 
 - **Failed.** Every transient deck ramped VDD from 0 V while VREFP, VREFN, VCM, IBIAS and the inputs stood at full
-  value. At the first operating point of an ss_hot run, 51.5 mA flowed back into the VDD source and pulled VCM to
-  1.33 V.
+  value, so each run began with current flowing back into the VDD source. With VDD at 0 V and the pins at full
+  value, ``make power-down`` on the schematic blocks and extracted SHA gives 30.4 mA out of the VDD pin at ss_hot.
 - **Cause.** Each pmos switch has its n-well on VDD, so a pin above an unpowered VDD forward-biases the p+
   junctions on it.
 - **Fix.** The decks ramp the references, VCM, IBIAS and the inputs with VDD over the first microsecond, and the
-  datasheet states the power-up order. With the ramped pins the common modes settle up to 3.0 us after the ramp
-  starts, against 2.5 us before, still ahead of the first read at ten clocks.
+  datasheet states the power-up order. With the ramped pins the startup bench of the clean-clone ``.ci/run`` of
+  d77789c settles by 3.01 us at worst, against 2.50 us in the one of cf4388d, still ahead of the first read at ten
+  clocks.
 - **Rerun.** ``make power-down CORNER=ss_hot`` prints the current into every pin with VDD at 0 V, and
   ``signoff sim signoff/adc.toml startup --corner ss_hot --samples 0`` the start-up.
 

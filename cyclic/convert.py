@@ -18,7 +18,7 @@ FIRST_START = math.ceil(RESET_END / PERIOD)   # the first clock rise after reset
 CONVERSIONS = 3                        # conversions in one transient
 INPUTS = [0.0, 0.5, -0.5, 0.2515, -0.2515, 0.9985, -0.9985, 0.1237, -0.7771]
 COMMON_MODE = 1.65
-RAMP = 1e-6                            # supplies, references, bias and inputs rise together over the first microsecond
+RAMP = 1e-6                            # VDD and the inputs rise with the references of tb/supplies.inc
 # Traces for the datasheet plot, by node
 WAVES = {"clk": "clk", "sample": "xdut.xcore.sample_hv", "phi2": "xdut.phi2", "phic": "xdut.phic",
          "hold_p": "xdut.hold_p", "hold_n": "xdut.hold_n"}
@@ -63,7 +63,7 @@ def supply(vdd, ripple, group=0):
 
     Each group starts the sine at the phase that it would have reached after the conversions of the groups before,
     so the groups together see the ripple as one long run would."""
-    ramp = f"pwl(0 0 1u {vdd})"
+    ramp = f"pwl(0 0 {RAMP:.6e} {vdd})"
     if not ripple:
         return f"vvdd vdd 0 {ramp}"
     amplitude, frequency = ripple
@@ -89,20 +89,8 @@ def deck(header, netlist, vdd, vddd, inputs, program, ripple=None, group=0, wave
 .include {ROOT}/ip/adc.spice
 .model sequencer_cosim d_cosim simulation="ivlng" sim_args=["{program}"]
 
-* SUPPLIES AND REFERENCES
-* Both supplies ramp up over the first microsecond of the reset, so the run starts from a powered-down state. The
-* references, the bias current and the inputs ramp with VDD, since a pin held above an unpowered VDD forward-biases
-* the switches' well junctions.
 {supply(vdd, ripple, group)}
-vvddd vddd 0 pwl(0 0 1u {vddd})
-vvrefp vrefp_source 0 pwl(0 0 1u 2.15)
-rrefp vrefp_source vrefp 10
-vvrefn vrefn_source 0 pwl(0 0 1u 1.15)
-rrefn vrefn_source vrefn 10
-vvcm vcm_source 0 pwl(0 0 1u 1.65)
-rcm vcm_source vcm 10
-iibias 0 ibias pwl(0 0 1u 10u)
-ribias ibias 0 10meg
+.include {ROOT}/tb/supplies.inc
 
 * INPUT THROUGH 1 kOhm
 vinp inp_source 0 {pwl(steps, +1)}

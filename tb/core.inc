@@ -2,20 +2,8 @@
 * outputs sample_lv and last_lv.
 .param period=333.333n
 
-* SUPPLIES AND REFERENCES
-* Both supplies ramp up from 0 V over the first microsecond, since an operating point with every switched
-* capacitor plate floating does not converge at every corner. The references, the bias current and the inputs
-* ramp with VDD, since a pin held above an unpowered VDD forward-biases the switches' well junctions.
 vvdd vdd 0 pwl(0 0 1u {vdd})
-vvddd vddd 0 pwl(0 0 1u {vddd})
-vvrefp vrefp_source 0 pwl(0 0 1u 2.15)
-rrefp vrefp_source vrefp 10
-vvrefn vrefn_source 0 pwl(0 0 1u 1.15)
-rrefn vrefn_source vrefn 10
-vvcm vcm_source 0 pwl(0 0 1u 1.65)
-rcm vcm_source vcm 10
-iibias 0 ibias pwl(0 0 1u 10u)
-ribias ibias 0 10meg
+.include supplies.inc
 
 * INPUT THROUGH 1 kOhm
 rinp inp_source inp 1k

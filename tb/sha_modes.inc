@@ -3,18 +3,8 @@
 * ip/core.spice, so the SHA also draws as in the offset bench of the whole core.
 .param period=333.333n
 
-* SUPPLIES AND REFERENCES
-* Supplies, references, bias current and inputs ramp up together over the first microsecond, as in core.inc.
 vvdd vdd 0 pwl(0 0 1u {vdd})
-vvddd vddd 0 pwl(0 0 1u {vddd})
-vvrefp vrefp_source 0 pwl(0 0 1u 2.15)
-rrefp vrefp_source vrefp 10
-vvrefn vrefn_source 0 pwl(0 0 1u 1.15)
-rrefn vrefn_source vrefn 10
-vvcm vcm_source 0 pwl(0 0 1u 1.65)
-rcm vcm_source vcm 10
-iibias 0 ibias pwl(0 0 1u 10u)
-ribias ibias 0 10meg
+.include supplies.inc
 
 * ZERO INPUT THROUGH 1 kOhm
 vinp inp_source 0 pwl(0 0 1u 1.65)

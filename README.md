@@ -21,12 +21,9 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 
 The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Where the last
-column says .ci/run, a figure comes from the clean-clone `.ci/run` of d77789c with the extracted SHA. That run met
-every row at every corner but three. The two drift rows are missed and stand on `signoff/pending`. The offset row
-read -189 to +153 LSB, since the offset deck still read its levels in clocks 7 and 8 while the pins now ramp with
-VDD and the common modes settle only 3.0 us after the ramp starts. The deck now reads in clocks 11 and 12, and the
-offset row comes from a single-bench `signoff sim signoff/adc.toml offset --corner tt` on that deck. No whole
-`.ci/run` has run on the longer offset deck yet.
+column says .ci/run, a figure comes from the clean-clone `.ci/run` of d349621 with the extracted SHA. That run
+met every row at every corner but the two drift rows, which are missed and stand on `signoff/pending`. Both
+configurations ended SIGNOFF OPEN.
 The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters
 that its bench characterises at the same corner from a short transient of five held residues on the extracted SHA
 (`tb/characterise.sp`), from the noise bench's `.noise` run and from the comparator bench's threshold search under
@@ -41,7 +38,7 @@ that figure to the limit.
 | SHA held value's movement over the last tenth of phi1 (own row) | 0.05 mV | 0.0035 mV | 0.0996 mV (ss_hot) | -0.0496 mV | sha.toml sha, drawn SHA, .ci/run |
 | MDAC residue error, SHA sampling the residue | 0.5 mV | 0.141 mV | 0.157 mV (ff_hot) | 0.343 mV | mdac, drawn SHA, .ci/run |
 | MDAC residue's movement over the last tenth of phi2 (own row) | 0.05 mV | 0.137 mV | 0.137 mV (tt) | -0.087 mV | mdac, drawn SHA, .ci/run |
-| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -4.97 to 5.58 LSB | tt only, as the lock sets it | 2.42 LSB | offset, drawn SHA, single-bench run on the 4.45 us deck |
+| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -4.97 to 5.58 LSB | tt only, as the lock sets it | 2.42 LSB | offset, drawn SHA, .ci/run |
 | Input-referred noise, estimate | 400 uV | 354.9 uV | 394.8 uV (ff_hot) | 5.2 uV | noise, schematic OTAs, .ci/run |
 | Power while converting | 4 mW (2 mW stretch) | 1.687 mW | tt only, as the specification states it | 2.313 mW, 0.313 mW to the stretch | convert, drawn SHA, .ci/run |
 | SHA OTA phase margin, lower of hold and unity gain | 60 deg | 85.8 deg | 74.3 deg (ff_hot) | 14.3 deg | stability, schematic OTA with the drawn output load, .ci/run |
@@ -85,8 +82,8 @@ Every phase margin is above the 65 deg aim, the least 68.0 deg (MDAC common mode
 gap is 2.67 ns against the 2.5 ns aim.
 
 The drawn SHA measures 567 by 145 um (82,002 um2) with its dummy ring, from `signoff run signoff/sha.toml`
-in the clean-clone `.ci/run` of cf4388d, which also gave zero DRC errors and an LVS match. The full `signoff run` of both configurations at all five corners, mismatch included, is what `.ci/run`
-does; its time is below.
+in the clean-clone `.ci/run` of d349621, which also gave zero DRC errors and an LVS match. The full `signoff run`
+of both configurations at all five corners, mismatch included, is what `.ci/run` does. Its time is below.
 
 ### Records outside CI
 
@@ -195,7 +192,7 @@ device draws. `make plots` writes the datasheet's plots in
 | `rtl/` | `sequencer.sv` |
 | `model/` | `adc_model.sv`, the real-number model around the sequencer |
 | `flow/` | the OpenROAD flow of the sequencer: its script, configuration and constraints |
-| `tb/` | ngspice benches, with `core.inc` the analog core as the block benches use it, and the sequencer's SystemVerilog bench and reset test |
+| `tb/` | ngspice benches, with `core.inc` the analog core as the block benches use it, `supplies.inc` the ramped supplies and references of the decks of the whole core, and the sequencer's SystemVerilog bench and reset test |
 | `cyclic/` | Python: gm/ID tables, the conversion run, bench figures and their measurement functions, and the CPU table of `make cost` |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `layout/` | `sha.py`, the gdstk script of the drawn SHA core, with its PCell generator and picture script |
@@ -226,19 +223,20 @@ We hold the sign-off to a budget of 30 minutes on eight cores and 240 core-minut
 two cores still lands a change within CI's two hours. `.ci/run` prints its own wall time and the CPU time of all
 that it ran at its end. `make cost` tables each bench's ngspice CPU time from the last sign-off.
 
-The clean-clone `.ci/run` of cf4388d, with an empty HOME and nothing else on the 8 cores, took 5108 s
-(85 min 8 s) of wall time and 36942 s of CPU, 616 core-minutes, with both sign-offs side by side at a load near
-24. The one of d77789c took 5743 s and 634 core-minutes, and its last 14 minutes shared the cores with an offset
-run and two sweeps started beside it, so its wall time overstates the run's own. The clean-clone run of 2260f95
-took 5024 s and 601 core-minutes, and the review's clean clone of the landed tree with the lock copied 6778 s and
-796 core-minutes. Neither goal is met, and ci-time stays on `signoff/pending`.
+The clean-clone `.ci/run` of d349621, with an empty HOME, took 5466 s (91 min 6 s) of wall time and 38504 s of CPU,
+642 core-minutes, with both sign-offs side by side at a load near 25. From its 12th minute on, four trace transients
+ran beside it at low priority (nice 15, then 19), mostly in its last 20 minutes, when fewer than eight of its own
+processes were left. The one of cf4388d, with nothing else on the 8 cores, took 5108 s and 616 core-minutes, and the
+one of d77789c 5743 s and 634 core-minutes with other runs beside its end. The clean-clone run of 2260f95 took
+5024 s and 601 core-minutes, and the review's clean clone of the landed tree with the lock copied 6778 s and 796
+core-minutes. Neither goal is met, and ci-time stays on `signoff/pending`.
 
-Against 2260f95, `make cost` on the run of d77789c gives the sha bench 61.0 core-minutes against 52.3 and the
-mdac bench 52.5 against 46.7, for the +-0.999 V levels and their longer decks, and the phic_polarity fault's
-reruns 59.1 against 46.3. The model bench takes 38.5 against 29.7 and the missing_cs_unit fault's reruns 37.1
-against 23.9, for the comparator bench's threshold search under eight mismatch seeds at each corner, about 7 s of
-one core a seed. The offset deck now runs 4.45 us in place of 3.1 us, which at 68.0 core-minutes for the shorter
-deck adds about 30, not yet measured in a whole run. The table below is the earlier comparison.
+Against 2260f95, `make cost` on the run of d77789c gives the sha bench 61.0 core-minutes against 52.3 and the mdac
+bench 52.5 against 46.7, for the +-0.999 V levels and their longer decks, and the phic_polarity fault's reruns 59.1
+against 46.3. The model bench takes 38.5 against 29.7 and the missing_cs_unit fault's reruns 37.1 against 23.9, for
+the comparator bench's threshold search under eight mismatch seeds at each corner, about 7 s of one core a seed.
+`make cost` on the run of d349621 gives the offset bench 99.2 core-minutes for its 4.45 us deck, against 68.0 for
+the 3.1 us deck, and all the ngspice runs 624.2 core-minutes. The table below is the earlier comparison.
 
 | Bench | Before, core-minutes | After, core-minutes | What changed |
 |---|---|---|---|

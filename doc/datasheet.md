@@ -92,12 +92,10 @@ IBIAS sinks its 10 uA at 2.13 V (tt) and 2.22 V (ss_hot) with VDD down.
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, with the typical figure, the worst of the five corners,
-the margin there and the run that made it. ".ci/run" is the clean-clone `.ci/run` of d77789c. That run missed the
-two drift rows and the offset row, whose deck read its levels before the common modes had settled with the pins
-ramping with VDD. The offset row comes from a single-bench run on the deck that reads two clocks later. Transistor
-figures come from the schematics with the extracted SHA core, and INL, DNL, missing codes and SNDR from the
-real-number model with parameters characterised at the same corner. The README gives the same table, with the rows
-that miss a quarter of their limit as margin.
+the margin there and the run that made it. ".ci/run" is the clean-clone `.ci/run` of d349621. That run missed only
+the two drift rows. Transistor figures come from the schematics with the extracted SHA core, and INL, DNL, missing
+codes and SNDR from the real-number model with parameters characterised at the same corner. The README gives the
+same table, with the rows that miss a quarter of their limit as margin.
 
 | Row | Limit | tt | Worst (corner) | Margin at the worst corner | Bench, source |
 |---|---|---|---|---|---|
@@ -107,7 +105,7 @@ that miss a quarter of their limit as margin.
 | SHA held value's movement over the last tenth of phi1 (own row) | 0.05 mV | 0.0035 mV | 0.0996 mV (ss_hot) | -0.0496 mV | sha.toml sha, drawn SHA, .ci/run |
 | MDAC residue error, SHA sampling the residue | 0.5 mV | 0.141 mV | 0.157 mV (ff_hot) | 0.343 mV | mdac, drawn SHA, .ci/run |
 | MDAC residue's movement over the last tenth of phi2 (own row) | 0.05 mV | 0.137 mV | 0.137 mV (tt) | -0.087 mV | mdac, drawn SHA, .ci/run |
-| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -4.97 to 5.58 LSB | tt only, as the lock sets it | 2.42 LSB | offset, drawn SHA, single-bench run on the 4.45 us deck |
+| Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -4.97 to 5.58 LSB | tt only, as the lock sets it | 2.42 LSB | offset, drawn SHA, .ci/run |
 | Input-referred noise, estimate | 400 uV | 354.9 uV | 394.8 uV (ff_hot) | 5.2 uV | noise, schematic OTAs, .ci/run |
 | Power while converting | 4 mW (2 mW stretch) | 1.687 mW | tt only, as the specification states it | 2.313 mW, 0.313 mW to the stretch | convert, drawn SHA, .ci/run |
 | SHA OTA phase margin, lower of hold and unity gain | 60 deg | 85.8 deg | 74.3 deg (ff_hot) | 14.3 deg | stability, schematic OTA with the drawn output load, .ci/run |

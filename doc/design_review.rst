@@ -159,7 +159,8 @@ Review of the drawn SHA, the model and the sign-off run
 
 The landed converter was read as netlists, benches and measurement code, and its sign-off was run on a clean
 clone with the solver's statistics read on a copy of the startup deck. Entries 16 to 20, 22, 24 and 25 are
-covered here. Of entry 21 the sweep at three corners is built and run, and the stop's cause is not traced yet.
+covered here. Of entry 21 the sweep at three corners is built and run, and the stop is traced to the start of
+the lat edge at ff_cold but not mended.
 Entry 23 is not built yet.
 
 .. list-table::
@@ -234,8 +235,10 @@ Entry 23 is not built yet.
      - major
      - ``make sweep CORNER=C`` converts eighteen inputs drawn from seed 2026, both overloads each followed by a
        normal input and four inputs within 4 mV of zero among them, and goes on past a stop to list it. At tt,
-       ss_cold and ff_cold every code lay within 0.035 LSB with no stop. The stop itself was not reproduced and
-       is not traced yet (``signoff/pending``, ff-cold-stop).
+       ss_cold and ff_cold every code lay within 0.035 LSB with no stop. The stop itself was not reproduced.
+       The stops of its kind that rerun fall 4.17 ns after the clock falls at ff_cold, as lat starts to rise,
+       under Sparse, KLU and a stronger pivot, and the failing solve's device is not found
+       (``doc/failures.rst``, ``signoff/pending`` ff-cold-stop).
      - ``convert`` at every corner, ``make sweep`` at three corners (README), and the tests of the sweep's
        inputs and the stop reading in ``tests/test_convert.py``.
    * - ``cyclic/convert.py`` and ``cyclic/model.py`` imported each other.

@@ -551,3 +551,45 @@ Longer mdac deck stopped at ff_cold
   tighter reltol only move.
 - **Fix.** The deck caps the step at 0.7 ns in place of the 1 ns print step. It then runs through at ff_cold with
   figures within 1 uV of a 0.5 ns run, for about the same CPU time.
+
+Conversion stop at ff_cold near zero input
+------------------------------------------
+
+- **Failed.** A conversion of held-out inputs at ff_cold on the decks of 95de8a3 stopped with "Timestep too small"
+  at 7.50 us, trouble with node vcm, in c11 of its first conversion, with the input within a few mV of zero.
+- **Not reproduced.** ``make sweep`` on d77789c converted 54 inputs at tt, ss_cold and ff_cold with no stop. Eight
+  ff_cold transients of two conversions on the decks of 95de8a3, with first inputs within 4.1 mV of zero and
+  second inputs of -1.3, +1.3, +0.652, -0.487, +0.25, -0.83, 0 and +1.3 V, converted every code with no stop.
+- **Trace.** We ran with ``set ngdebug``, ``rusage all`` and every node saved from 7.2 us. Each of those
+  transients took 45,000 to 47,000 time points, 30 % of them rejected, and about 165,000 Newton iterations, and
+  the first spent 76 % of its time loading the devices. The smallest accepted steps, down to 0.8 ps, lay at the
+  clock's edges.
+- **The named node.** ngspice names the first node in its own numbering whose Newton update misses its tolerance.
+  Every deck numbers the pins first (vdd, vddd, vrefp, vrefn, vcm, ibias, the inputs), so "trouble with node vcm"
+  says only that the failed solve had reached vcm, not that the trouble starts there.
+- **Stops that rerun.** Four stops fall at the same point of the clock, 4.17 ns after it falls at ff_cold, where
+  lat starts to rise and the StrongARMs start their decision.
+
+  * The mdac deck of 08e00b8 with a 1 ns step stopped at 9.17083 us (27.5 periods and 4.17 ns), trouble with node
+    vrefp, with the step cut to 1.25e-21 s.
+  * The same deck with KLU stopped at 9.83750 us (29.5 periods and 4.17 ns), trouble with node vcm.
+  * The same deck with Sparse at ``pivrel=0.1`` ran through.
+  * The conversion deck of 0739600 with ``pivrel=0.1`` stopped at ff_cold at 12.17083 us (36.5 periods and
+    4.17 ns), trouble with node xdut.xcore.xmdac.xota.vbpc. Without it that deck converts at every corner.
+
+  The review's stop at 7.50 us is 22.5 periods and 4.17 ns. The nodes saved up to the last accepted point before
+  the mdac stop show no node more than 0.26 V beyond a rail (the StrongARM's om at its reset, 168 ns earlier),
+  vcm between 1.6491 and 1.6512 V, both OTAs' common-mode sense nodes within 35 mV of VCM, and the clock
+  generator's nodes as the fastest, at up to 1.9 V/ns. The NaN warnings in these logs come from the operating
+  point of 08e00b8, whose references stood at full value with VDD at 0 V.
+- **Cause.** Not found. The stop comes with the start of the lat edge at ff_cold under Sparse, KLU and a stronger
+  pivot alike, so it is not one solver's. Which device gives the first failed solve is not known, since no
+  accepted point holds it. The next step is to save the Newton iterates of the failing point (a build with
+  STEPDEBUG, or a stop at 9.1708 us and single steps), and the lat driver's edge rate at ff_cold is the first
+  circuit suspect.
+- **Result.** No setting was changed, since ``pivrel=0.1`` only moved the stop. ff-cold-stop stays on
+  ``signoff/pending``.
+- **Rerun.** ``make sweep CORNER=ff_cold``. For the mdac stop, ``signoff sim signoff/adc.toml mdac --corner
+  ff_cold --samples 0`` on 08e00b8 after changing its ``tran 1n 10.8u 0 0.7n`` to ``tran 1n 10.8u``. For the
+  conversion stop, ``signoff sim signoff/adc.toml convert --corner ff_cold`` after adding ``pivrel=0.1`` to the
+  ``.option`` line in ``cyclic/convert.py``.

@@ -32,7 +32,7 @@ vinn inn_source 0 pwl(
 
 .control
 save v(inp) v(inn) v(hold_p) v(hold_n) v(res_p) v(res_n) v(high) v(low) v(vrefp) v(vrefn) v(phic) v(phi2)
-* The step is capped at 0.7 ns. Capped at the 1 ns print step, the run at ff_cold stopped in a NaN at 9.17 us,
+* The step is capped at 0.7 ns. Capped at the 1 ns print step, the run at ff_cold stopped at 9.17 us,
 * 4 ns after the clock fell, and 0.7 ns ran through with every figure within 1 uV of a 0.5 ns run. A 5 ns cap
 * moved the fitted SHA gain by 2e-4 at ss_hot.
 tran 1n 10.8u 0 0.7n

@@ -110,9 +110,9 @@ def test_convert_stops_on_a_missing_netlist(tmp_path):
 
 
 def test_ripple_rides_on_the_supply_ramp():
-    assert convert.supply(3.3, None) == "vvdd vdd 0 pwl(0 0 1u 3.3)"
+    assert convert.supply(3.3, None) == "vvdd vdd 0 pwl(0 0 1.000000e-06 3.3)"
     lines = convert.supply(3.3, (0.1, 1.0278e6)).split("\n")
-    assert lines == ["vvdd vdd_steady 0 pwl(0 0 1u 3.3)", "vripple vdd vdd_steady sin(0 0.1 1027800.0 0 0 0.000)"]
+    assert lines == ["vvdd vdd_steady 0 pwl(0 0 1.000000e-06 3.3)", "vripple vdd vdd_steady sin(0 0.1 1027800.0 0 0 0.000)"]
 
 
 def test_ripple_phase_carries_on_from_group_to_group():

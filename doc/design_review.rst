@@ -159,7 +159,7 @@ Review of the drawn SHA, the model and the sign-off run
 
 The landed converter was read as netlists, benches and measurement code, and its sign-off was run on a clean
 clone with the solver's statistics read on a copy of the startup deck. Entries 16 to 20, 22, 24 and 25 are
-covered here. Of entry 21 the sweep at three corners is built and run, and the stop is traced to the start of
+covered here. Of entry 21 the sweep at three corners is built and run, and the stop is located at the start of
 the lat edge at ff_cold but not mended.
 Entry 23 is not built yet.
 

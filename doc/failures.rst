@@ -555,20 +555,24 @@ Longer mdac deck stopped at ff_cold
 Conversion stop at ff_cold near zero input
 ------------------------------------------
 
-- **Failed.** A conversion of held-out inputs at ff_cold on the decks of 95de8a3 stopped with "Timestep too small"
-  at 7.50 us, trouble with node vcm, in c11 of its first conversion, with the input within a few mV of zero.
+- **Failed.** In the review, a conversion of held-out inputs at ff_cold stopped with "Timestep too small" at
+  7.50 us, trouble with node vcm, in c11 of its first conversion, with the input within a few mV of zero. We take
+  its decks to be those of 95de8a3, the last commit before the review.
 - **Not reproduced.** ``make sweep`` on d77789c converted 54 inputs at tt, ss_cold and ff_cold with no stop. Eight
   ff_cold transients of two conversions on the decks of 95de8a3, with first inputs within 4.1 mV of zero and
-  second inputs of -1.3, +1.3, +0.652, -0.487, +0.25, -0.83, 0 and +1.3 V, converted every code with no stop.
+  second inputs of -1.3, +1.3, +0.652, -0.487, +0.25, -0.83, 0 and +1.3 V, stopped nowhere. Every code was the
+  ideal one but 639 for +0.25 V, which lies on the edge between 639 and 640.
 - **Trace.** We ran with ``set ngdebug``, ``rusage all`` and every node saved from 7.2 us. Each of those
-  transients took 45,000 to 47,000 time points, 30 % of them rejected, and about 165,000 Newton iterations, and
-  the first spent 76 % of its time loading the devices. The smallest accepted steps, down to 0.8 ps, lay at the
-  clock's edges.
+  transients took 45,000 to 47,000 time points, 30 % of them rejected, and 161,000 to 168,000 Newton
+  iterations, and the first spent 76 % of its time loading the devices. Its smallest accepted steps, down to
+  0.8 ps, lay at the clock's edges. The least accepted step of any of the eight was 0.017 ps.
 - **The named node.** ngspice names the first node in its own numbering whose Newton update misses its tolerance.
-  Every deck numbers the pins first (vdd, vddd, vrefp, vrefn, vcm, ibias, the inputs), so "trouble with node vcm"
+  The conversion and mdac decks number the pins first (vdd, vddd, vrefp, vrefn, vcm, ibias, the inputs), so
+  "trouble with node vcm"
   says only that the failed solve had reached vcm, not that the trouble starts there.
-- **Stops that rerun.** Four stops fall at the same point of the clock, 4.17 ns after it falls at ff_cold, where
-  lat starts to rise and the StrongARMs start their decision.
+- **Stops that rerun.** Three stops that rerun fall at the same point of the clock, 4.17 ns after it falls at
+  ff_cold, and so does the review's. In the mdac deck of d349621 at ff_cold with a 1 ns step, lat crosses
+  mid-rail 4.52 ns after the clock falls, so the stops come as lat starts to rise, before the StrongARMs decide.
 
   * The mdac deck of 08e00b8 with a 1 ns step stopped at 9.17083 us (27.5 periods and 4.17 ns), trouble with node
     vrefp, with the step cut to 1.25e-21 s.
@@ -580,8 +584,9 @@ Conversion stop at ff_cold near zero input
   The review's stop at 7.50 us is 22.5 periods and 4.17 ns. The nodes saved up to the last accepted point before
   the mdac stop show no node more than 0.26 V beyond a rail (the StrongARM's om at its reset, 168 ns earlier),
   vcm between 1.6491 and 1.6512 V, both OTAs' common-mode sense nodes within 35 mV of VCM, and the clock
-  generator's nodes as the fastest, at up to 1.9 V/ns. The NaN warnings in these logs come from the operating
-  point of 08e00b8, whose references stood at full value with VDD at 0 V.
+  generator's nodes as the fastest, at up to 1.9 V/ns. The ten NaN warnings in each of these logs come from the
+  operating point of 08e00b8, whose references stood at full value with VDD at 0 V. The same ten stand in the log
+  of the pivrel run, which ran through, and that operating point needed dynamic gmin stepping in all three.
 - **Cause.** Not found. The stop comes with the start of the lat edge at ff_cold under Sparse, KLU and a stronger
   pivot alike, so it is not one solver's. Which device gives the first failed solve is not known, since no
   accepted point holds it. The next step is to save the Newton iterates of the failing point (a build with

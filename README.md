@@ -21,9 +21,9 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 
 The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Where the last
-column says .ci/run, a figure comes from the clean-clone `.ci/run` of d349621 with the extracted SHA. That run
+column says .ci/run, a figure comes from the clean-clone `.ci/run` of 1864341 with the extracted SHA. That run
 met every row at every corner but the two drift rows, which are missed and stand on `signoff/pending`. Both
-configurations ended SIGNOFF OPEN.
+configurations ended SIGNOFF OPEN, and every figure was the same as in the clean-clone run of d349621.
 The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters
 that its bench characterises at the same corner from a short transient of five held residues on the extracted SHA
 (`tb/characterise.sp`), from the noise bench's `.noise` run and from the comparator bench's threshold search under
@@ -82,7 +82,7 @@ Every phase margin is above the 65 deg aim, the least 68.0 deg (MDAC common mode
 gap is 2.67 ns against the 2.5 ns aim.
 
 The drawn SHA measures 567 by 145 um (82,002 um2) with its dummy ring, from `signoff run signoff/sha.toml`
-in the clean-clone `.ci/run` of d349621, which also gave zero DRC errors and an LVS match. The full `signoff run`
+in the clean-clone `.ci/run` of 1864341, which also gave zero DRC errors and an LVS match. The full `signoff run`
 of both configurations at all five corners, mismatch included, is what `.ci/run` does. Its time is below.
 
 ### Records outside CI
@@ -223,20 +223,20 @@ We hold the sign-off to a budget of 30 minutes on eight cores and 240 core-minut
 two cores still lands a change within CI's two hours. `.ci/run` prints its own wall time and the CPU time of all
 that it ran at its end. `make cost` tables each bench's ngspice CPU time from the last sign-off.
 
-The clean-clone `.ci/run` of d349621, with an empty HOME, took 5466 s (91 min 6 s) of wall time and 38504 s of CPU,
-642 core-minutes, with both sign-offs side by side at a load near 25. From its 12th minute on, four trace transients
-ran beside it at low priority (nice 15, then 19), mostly in its last 20 minutes, when fewer than eight of its own
-processes were left. The one of cf4388d, with nothing else on the 8 cores, took 5108 s and 616 core-minutes, and the
-one of d77789c 5743 s and 634 core-minutes with other runs beside its end. The clean-clone run of 2260f95 took
-5024 s and 601 core-minutes, and the review's clean clone of the landed tree with the lock copied 6778 s and 796
-core-minutes. Neither goal is met, and ci-time stays on `signoff/pending`.
+The clean-clone `.ci/run` of 1864341, with an empty HOME and nothing else on the 8 cores, took 5148 s (85 min 48 s)
+of wall time and 36681 s of CPU, 611 core-minutes, with both sign-offs side by side. The one of d349621 took 5466 s
+and 642 core-minutes, with four trace transients beside it at low priority (nice 15, then 19), mostly in its last 20
+minutes. The one of cf4388d took 5108 s and 616 core-minutes, and the one of d77789c 5743 s and 634 core-minutes
+with other runs beside its end. The clean-clone run of 2260f95 took 5024 s and 601 core-minutes, and the review's
+clean clone of the landed tree with the lock copied 6778 s and 796 core-minutes. Neither goal is met, and ci-time
+stays on `signoff/pending`.
 
 Against 2260f95, `make cost` on the run of d77789c gives the sha bench 61.0 core-minutes against 52.3 and the mdac
 bench 52.5 against 46.7, for the +-0.999 V levels and their longer decks, and the phic_polarity fault's reruns 59.1
 against 46.3. The model bench takes 38.5 against 29.7 and the missing_cs_unit fault's reruns 37.1 against 23.9, for
 the comparator bench's threshold search under eight mismatch seeds at each corner, about 7 s of one core a seed.
-`make cost` on the run of d349621 gives the offset bench 99.2 core-minutes for its 4.45 us deck, against 68.0 for
-the 3.1 us deck, and all the ngspice runs 624.2 core-minutes. The table below is the earlier comparison.
+`make cost` on the run of 1864341 gives the offset bench 91.5 core-minutes for its 4.45 us deck, against 68.0 for
+the 3.1 us deck, and all the ngspice runs 594.1 core-minutes. The table below is the earlier comparison.
 
 | Bench | Before, core-minutes | After, core-minutes | What changed |
 |---|---|---|---|

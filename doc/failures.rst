@@ -568,8 +568,7 @@ Conversion stop at ff_cold near zero input
   0.8 ps, lay at the clock's edges. The least accepted step of any of the eight was 0.017 ps.
 - **The named node.** ngspice names the first node in its own numbering whose Newton update misses its tolerance.
   The conversion and mdac decks number the pins first (vdd, vddd, vrefp, vrefn, vcm, ibias, the inputs), so
-  "trouble with node vcm"
-  says only that the failed solve had reached vcm, not that the trouble starts there.
+  "trouble with node vcm" says only that the failed solve had reached vcm, not that the trouble starts there.
 - **Stops that rerun.** Three stops that rerun fall at the same point of the clock, 4.17 ns after it falls at
   ff_cold, and so does the review's. In the mdac deck of d349621 at ff_cold with a 1 ns step, lat crosses
   mid-rail 4.52 ns after the clock falls, so the stops come as lat starts to rise, before the StrongARMs decide.

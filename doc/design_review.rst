@@ -159,8 +159,8 @@ Review of the drawn SHA, the model and the sign-off run
 
 The landed converter was read as netlists, benches and measurement code, and its sign-off was run on a clean
 clone with the solver's statistics read on a copy of the startup deck. Entries 16 to 20, 22, 24 and 25 are
-covered here. Of entry 21 the sweep at three corners is built and run, and the stop is located at the start of
-the lat edge at ff_cold but not mended.
+covered here. Of entry 21 the sweep at three corners is built and run, and the stop is traced to the solver at
+the start of the lat edge at ff_cold but not mended.
 Entry 23 is not built yet.
 
 .. list-table::
@@ -237,8 +237,10 @@ Entry 23 is not built yet.
        normal input and four inputs within 4 mV of zero among them, and goes on past a stop to list it. At tt,
        ss_cold and ff_cold every code lay within 0.035 LSB with no stop. The stop itself was not reproduced.
        The stops of its kind that rerun fall 4.17 ns after the clock falls at ff_cold, as lat starts to rise,
-       under Sparse, KLU and a stronger pivot, and the failing solve's device is not found
-       (``doc/failures.rst``, ``signoff/pending`` ff-cold-stop).
+       under Sparse, KLU and a stronger pivot. The Newton iterates of one show the retry after a step rejected
+       for truncation error starting 2.27 V away and diverging in the kit's PSP103 models, and every shorter
+       retry starting from the diverged iterate. No setting found so far bounds that start, so the stop is
+       not mended (``doc/failures.rst``, ``signoff/pending`` ff-cold-stop).
      - ``convert`` at every corner, ``make sweep`` at three corners (README), and the tests of the sweep's
        inputs and the stop reading in ``tests/test_convert.py``.
    * - ``cyclic/convert.py`` and ``cyclic/model.py`` imported each other.

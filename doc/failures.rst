@@ -547,8 +547,8 @@ Longer mdac deck stopped at ff_cold
 - **Failed.** With held values out to +-0.999 V and ten clocks of start-up, ``signoff sim signoff/adc.toml mdac
   --corner ff_cold --samples 0`` stopped with "Timestep too small" at 9.17 us, 4 ns after the clock fell, naming
   vrefp. The deck's old 8.8 us had never reached that time.
-- **Cause.** Not found. It is the stop of the whole-core decks that ``doc/accuracy.rst`` records, which KLU and a
-  tighter reltol only move.
+- **Cause.** Not traced in this deck. It falls at the clock phase of the conversion stop that "Conversion stop at
+  ff_cold near zero input" traces, and KLU and a tighter reltol only move it.
 - **Fix.** The deck caps the step at 0.7 ns in place of the 1 ns print step. It then runs through at ff_cold with
   figures within 1 uV of a 0.5 ns run, for about the same CPU time.
 
@@ -586,14 +586,47 @@ Conversion stop at ff_cold near zero input
   generator's nodes as the fastest, at up to 1.9 V/ns. The ten NaN warnings in each of these logs come from the
   operating point of 08e00b8, whose references stood at full value with VDD at 0 V. The same ten stand in the log
   of the pivrel run, which ran through, and that operating point needed dynamic gmin stepping in all three.
-- **Cause.** Not found. The stop comes with the start of the lat edge at ff_cold under Sparse, KLU and a stronger
-  pivot alike, so it is not one solver's. Which device gives the first failed solve is not known, since no
-  accepted point holds it. The next step is to save the Newton iterates of the failing point (a build with
-  STEPDEBUG, or a stop at 9.1708 us and single steps), and the lat driver's edge rate at ff_cold is the first
-  circuit suspect.
-- **Result.** No setting was changed, since ``pivrel=0.1`` only moved the stop. ff-cold-stop stays on
-  ``signoff/pending``.
+- **Newton iterates.** We wrapped the kit's ``psp103.osdi`` in a small shared library that forwards every call
+  and writes ngspice's whole solution vector at each load of the first PSP103 instance between 12.1708 and
+  12.1725 us, and reran the conversion deck with ``pivrel=0.1`` at ff_cold. It stopped at the same 12.17083 us.
+  We named the unknowns by matching the solution at the last accepted point against the saved vectors. The
+  wrapper and its reading script are not in the repository.
+
+  * The last accepted point was 12.1708419 us, after a step of 0.159 ns, with the clock generator's node a
+    falling through 3.23 V and lat at -4 mV.
+  * ngspice then tried a step of 0.206 ns. It converged in 8 iterations, with a at 0.96 V and lat at 0.74 V, and
+    failed the truncation-error test.
+  * The retry at 37.6 ps began its Newton iteration from that rejected solution, 2.27 V from the accepted point
+    at a and 1.8 V at lat_b, y_lat and the lat driver's inner node. Within three iterations lat_b was at 20 V
+    and then -1880 V, and the internal source nodes of the lat driver's devices at thousands of volts. After
+    100 iterations it had not converged.
+  * ngspice cut the step by eight ten times, down to 5e-20 s and then 6.25e-21 s, which ends the run. Each retry
+    began from the last iterate of the one before, never from the accepted point. By the fifth cut a and lat
+    were back at their accepted values, but from the sixth cut on an internal node of xmpbp, the diode pmos of
+    the MDAC OTA's cascode bias, swung by 1e4 to 1.5e8 V between iterations. In the last cut vbpc alternated
+    between 0.634 and 3.2 V and that node between -1.55e4 and 1.49e8 V. That is why ngspice names vbpc.
+- **Cause.** Two solver behaviours meet at the lat edge at ff_cold, where a falls 2.27 V within 0.206 ns. A step
+  rejected for truncation error leaves the retry a start more than 2 V away, from which Newton
+  diverges in the PSP103 models. The kit's compiled PSP103 exports no limit function table, so nothing bounds its
+  Newton steps. And since OSDI devices read the solution vector as it stands, every shorter retry starts from the
+  diverged iterate, so no step length recovers. A diverged iterate alone does not stop a run. The last iterate
+  of the third cut (largest node 1136 V), written into the solution at 5.0001 us in a quiet phase of the clock,
+  converged in 16 iterations, and after one step rejected for truncation error the run went on, with and
+  without ``cshunt``.
+- **Settings tried.** Each ran the conversion deck with ``pivrel=0.1`` at ff_cold to 12.2 us.
+
+  * ``itl4=10``, the default, in place of 100 stopped at the same 12.17083 us.
+  * ``cshunt=1e-16`` ran through, in 46,762 time points against 46,444.
+  * A 0.2 ns step cap ran through, in 96,453 time points.
+
+  Both of those change every step of the run, as ``pivrel=0.1`` did, and a run through one window proves no more
+  than the run without ``pivrel=0.1`` does. Neither bounds the start of a retry or resets it.
+- **Result.** No circuit or deck setting is changed, since none found so far bounds the Newton start after a
+  rejected step or resets a retry to the accepted point. ff-cold-stop stays on ``signoff/pending``. A mend needs
+  either the start of the lat edge at ff_cold made slow enough that a rejected step lands within the models'
+  reach, or a solver that restarts a failed time point from the accepted point.
 - **Rerun.** ``make sweep CORNER=ff_cold``. For the mdac stop, ``signoff sim signoff/adc.toml mdac --corner
   ff_cold --samples 0`` on 08e00b8 after changing its ``tran 1n 10.8u 0 0.7n`` to ``tran 1n 10.8u``. For the
   conversion stop, ``signoff sim signoff/adc.toml convert --corner ff_cold`` after adding ``pivrel=0.1`` to the
-  ``.option`` line in ``cyclic/convert.py``.
+  ``.option`` line in ``cyclic/convert.py``, on 7017517. Its part0 deck (inputs 0, +0.5 and -0.5 V) stops in c1
+  of the third conversion.

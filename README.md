@@ -21,9 +21,10 @@ a conversion and adds the redundant digits. It runs inside ngspice through d_cos
 
 The SHA core is drawn (`layout/sha.py`) and every converter bench simulates its Magic extraction, with
 capacitance only. The other blocks are schematics with junction areas and estimated wire loads. Where the last
-column says .ci/run, a figure comes from the clean-clone `.ci/run` of 1864341 with the extracted SHA. That run
+column says .ci/run, a figure comes from the clean-clone `.ci/run` of fc27b82 with the extracted SHA. That run
 met every row at every corner but the two drift rows, which are missed and stand on `signoff/pending`. Both
-configurations ended SIGNOFF OPEN, and every figure was the same as in the clean-clone run of d349621.
+configurations ended SIGNOFF OPEN, and every figure was the same as in the clean-clone runs of 1864341 and
+d349621.
 The INL, DNL, missing-code and SNDR rows come from the real-number model (`model/adc_model.sv`), with parameters
 that its bench characterises at the same corner from a short transient of five held residues on the extracted SHA
 (`tb/characterise.sp`), from the noise bench's `.noise` run and from the comparator bench's threshold search under
@@ -82,7 +83,7 @@ Every phase margin is above the 65 deg aim, the least 68.0 deg (MDAC common mode
 gap is 2.67 ns against the 2.5 ns aim.
 
 The drawn SHA measures 567 by 145 um (82,002 um2) with its dummy ring, from `signoff run signoff/sha.toml`
-in the clean-clone `.ci/run` of 1864341, which also gave zero DRC errors and an LVS match. The full `signoff run`
+in the clean-clone `.ci/run` of fc27b82, which also gave zero DRC errors and an LVS match. The full `signoff run`
 of both configurations at all five corners, mismatch included, is what `.ci/run` does. Its time is below.
 
 ### Records outside CI
@@ -223,8 +224,9 @@ We hold the sign-off to a budget of 30 minutes on eight cores and 240 core-minut
 two cores still lands a change within CI's two hours. `.ci/run` prints its own wall time and the CPU time of all
 that it ran at its end. `make cost` tables each bench's ngspice CPU time from the last sign-off.
 
-The clean-clone `.ci/run` of 1864341, with an empty HOME and nothing else on the 8 cores, took 5148 s (85 min 48 s)
-of wall time and 36681 s of CPU, 611 core-minutes, with both sign-offs side by side. The one of d349621 took 5466 s
+The clean-clone `.ci/run` of fc27b82, with an empty HOME and nothing else on the 8 cores, took 5114 s (85 min 14 s)
+of wall time and 36092 s of CPU, 602 core-minutes, with both sign-offs side by side. The one of 1864341 took 5148 s
+and 611 core-minutes, also alone on the cores. The one of d349621 took 5466 s
 and 642 core-minutes, with four trace transients beside it at low priority (nice 15, then 19), mostly in its last 20
 minutes. The one of cf4388d took 5108 s and 616 core-minutes, and the one of d77789c 5743 s and 634 core-minutes
 with other runs beside its end. The clean-clone run of 2260f95 took 5024 s and 601 core-minutes, and the review's
@@ -236,7 +238,8 @@ bench 52.5 against 46.7, for the +-0.999 V levels and their longer decks, and th
 against 46.3. The model bench takes 38.5 against 29.7 and the missing_cs_unit fault's reruns 37.1 against 23.9, for
 the comparator bench's threshold search under eight mismatch seeds at each corner, about 7 s of one core a seed.
 `make cost` on the run of 1864341 gives the offset bench 91.5 core-minutes for its 4.45 us deck, against 68.0 for
-the 3.1 us deck, and all the ngspice runs 594.1 core-minutes. The table below is the earlier comparison.
+the 3.1 us deck, and all the ngspice runs 594.1 core-minutes. On the run of fc27b82 it gives 90.9 and 584.1, and
+the conversion bench 224.4. The table below is the earlier comparison.
 
 | Bench | Before, core-minutes | After, core-minutes | What changed |
 |---|---|---|---|

@@ -92,7 +92,7 @@ IBIAS sinks its 10 uA at 2.13 V (tt) and 2.22 V (ss_hot) with VDD down.
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, with the typical figure, the worst of the five corners,
-the margin there and the run that made it. ".ci/run" is the clean-clone `.ci/run` of 1864341. That run missed only
+the margin there and the run that made it. ".ci/run" is the clean-clone `.ci/run` of fc27b82. That run missed only
 the two drift rows. Transistor figures come from the schematics with the extracted SHA core, and INL, DNL, missing
 codes and SNDR from the real-number model with parameters characterised at the same corner. The README gives the
 same table, with the rows that miss a quarter of their limit as margin.

@@ -224,8 +224,9 @@ We hold the sign-off to a budget of 30 minutes on eight cores and 240 core-minut
 two cores still lands a change within CI's two hours. `.ci/run` prints its own wall time and the CPU time of all
 that it ran at its end. `make cost` tables each bench's ngspice CPU time from the last sign-off.
 
-The clean-clone `.ci/run` of fc27b82, with an empty HOME and nothing else on the 8 cores, took 5114 s (85 min 14 s)
-of wall time and 36092 s of CPU, 602 core-minutes, with both sign-offs side by side. The one of 1864341 took 5148 s
+The clean-clone `.ci/run` of 87d81ad, with an empty HOME and nothing else on the 8 cores, took 5339 s (88 min 59 s)
+of wall time and 37549 s of CPU, 626 core-minutes, with both sign-offs side by side, and gave the same figures as
+the one of fc27b82. That one took 5114 s and 602 core-minutes, and the one of 1864341 took 5148 s
 and 611 core-minutes, also alone on the cores. The one of d349621 took 5466 s
 and 642 core-minutes, with four trace transients beside it at low priority (nice 15, then 19), mostly in its last 20
 minutes. The one of cf4388d took 5108 s and 616 core-minutes, and the one of d77789c 5743 s and 634 core-minutes
@@ -239,7 +240,7 @@ against 46.3. The model bench takes 38.5 against 29.7 and the missing_cs_unit fa
 the comparator bench's threshold search under eight mismatch seeds at each corner, about 7 s of one core a seed.
 `make cost` on the run of 1864341 gives the offset bench 91.5 core-minutes for its 4.45 us deck, against 68.0 for
 the 3.1 us deck, and all the ngspice runs 594.1 core-minutes. On the run of fc27b82 it gives 90.9 and 584.1, and
-the conversion bench 224.4. The table below is the earlier comparison.
+the conversion bench 224.4, and on the run of 87d81ad 95.0, 607.6 and 236.2. The table below is the earlier comparison.
 
 | Bench | Before, core-minutes | After, core-minutes | What changed |
 |---|---|---|---|

@@ -4,7 +4,7 @@ Crossings
 The five locked corners move process, supply and temperature together. ``make crossings`` runs each block's
 shortest bench at the points that the specification's ranges allow and the corners leave out, once, outside CI.
 Every figure below comes from the target's commands, each run once by hand with ``-j 1`` on the committed
-circuit of 06d9d08, with the SHA extracted from ``layout/sha.py`` and the other blocks as schematics. The stability bench is the schematic OTA with the drawn output load. The
+circuit of 06d9d08, with the SHA extracted from ``layout/sha.py`` and the other blocks as schematics. The stability bench is the schematic OTA with the drawn output load, without the drawn OTA's internal wiring. The
 runs were nominal, with no mismatch samples.
 
 The points are these.
@@ -169,4 +169,5 @@ Both pairings ran the whole converter on its nine inputs at ss and -40 C (``sign
      - 2
      - 1.58
 
-Every input converted at both, with every code within 0.232 LSB of its input, as at the five corners.
+Every input converted at both. The code error is the distance from each input to the range of its code, 0.232 LSB
+as at the five corners.

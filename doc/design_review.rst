@@ -86,8 +86,8 @@ Second review
      - The CLK, SAMPLE and LAST shifter's pull-downs are sized for a 3:1 margin at ss, -40 C, 3.6 V and
        1.08 V. Both shifters are run at all four pairings of the supply limits at every corner.
      - ``levels`` (rows level_up_crossings and level_down_crossings). ``convert`` at ss_cold with VDD 3.6 V and
-       VDDD 1.08 V and with VDD 3.0 V and VDDD 1.32 V (``make crossings``, ``doc/crossings.rst``) gave all nine
-       codes within 0.232 LSB.
+       VDDD 1.08 V and with VDD 3.0 V and VDDD 1.32 V (``make crossings``, ``doc/crossings.rst``) gave every one of
+       the nine inputs within 0.232 LSB of the range of its code.
 
 Review of the first cut
 -----------------------

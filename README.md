@@ -42,7 +42,7 @@ that figure to the limit.
 | Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -4.97 to 5.58 LSB | tt only, as the lock sets it | 2.42 LSB | offset, drawn SHA, .ci/run |
 | Input-referred noise, estimate | 400 uV | 354.9 uV | 394.8 uV (ff_hot) | 5.2 uV | noise, schematic OTAs, .ci/run |
 | Power while converting | 4 mW (2 mW stretch) | 1.687 mW | tt only, as the specification states it | 2.313 mW, 0.313 mW to the stretch | convert, drawn SHA, .ci/run |
-| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 85.8 deg | 74.3 deg (ff_hot) | 14.3 deg | stability, schematic OTA with the drawn output load, .ci/run |
+| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 85.8 deg | 74.3 deg (ff_hot) | 14.3 deg | stability, schematic OTA with the drawn output load, without the drawn OTA's internal wiring, which lowers the unity-gain margin, .ci/run |
 | SHA OTA phase margin, common mode | 45 deg | 75.7 deg | 71.3 deg (ff_hot) | 26.3 deg | stability, as above, .ci/run |
 | MDAC OTA phase margin, differential | 60 deg | 82.2 deg | 76.9 deg (ff_hot) | 16.9 deg | stability, schematic, .ci/run |
 | MDAC OTA phase margin, common mode | 45 deg | 71.6 deg | 68.0 deg (ff_hot) | 23.0 deg | stability, schematic, .ci/run |
@@ -60,7 +60,7 @@ that figure to the limit.
 | DNL, worst of 32 mismatch draws | 0.75 LSB | 0.40 LSB | 0.45 LSB (ff_hot) | 0.30 LSB | model, as above, .ci/run |
 | Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | 0 | model, as above, .ci/run |
 | SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.22 dB | 58.85 dB (ff_hot) | 2.85 dB | model, as above, .ci/run |
-| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 0.232 LSB (all five) | 1.768 LSB | convert, drawn SHA, .ci/run |
+| Code error of nine DC conversions, distance from each input to the range of its code | 1 LSB at tt, 2 LSB | 0.232 LSB | 0.232 LSB (all five) | 1.768 LSB | convert, drawn SHA, .ci/run |
 | Model against transistors, nine DC inputs | 1 LSB | 1 LSB | 1 LSB (tt) | 0 LSB | convert with the model characterised at its corner, .ci/run |
 | Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |
@@ -79,8 +79,8 @@ We aim at a quarter of each limit as margin. These rows miss that aim.
 | Model against transistors | 0.75 LSB | 1 LSB at tt, ss_cold and ff_cold |
 | Power, against the 2 mW stretch | 1.5 mW | 1.687 mW at tt |
 
-Every phase margin is above the 65 deg aim, the least 68.0 deg (MDAC common mode at ff_hot), and the least clock
-gap is 2.67 ns against the 2.5 ns aim.
+Every phase margin of the schematic stability bench is above the 65 deg aim, the least 68.0 deg (MDAC common mode
+at ff_hot), and the least clock gap is 2.67 ns against the 2.5 ns aim.
 
 The drawn SHA measures 567 by 145 um (82,002 um2) with its dummy ring, from `signoff run signoff/sha.toml`
 in the clean-clone `.ci/run` of fc27b82, which also gave zero DRC errors and an LVS match. The full `signoff run`
@@ -94,8 +94,9 @@ of those was rerun on the OTAs of 08e00b8.
 
 `make sweep` on d77789c converted the eighteen inputs of seed 2026 at tt, ss_cold and ff_cold, in six transients of
 three each, with +1.3 V and -1.3 V each followed by a normal input and four inputs within 4 mV of zero, two of
-them first in their transient. No transient stopped at any corner, every code lies within 0.035 LSB of its input at each corner,
-the conversions after each overload too, and the model gave the same code for every input.
+them first in their transient. No transient stopped at any corner, every input lies within 0.035 LSB of the range
+of its code at each corner, the conversions after each overload too, and the model gave the same code for every
+input.
 
 | Input V | Ideal | tt | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -118,9 +119,9 @@ the conversions after each overload too, and the model gave the same code for ev
 | 0.9330 | 989 | 989 | 989 | 989 |
 | 0.8389 | 941 | 941 | 941 | 941 |
 
-The earlier `make sweep` on e3d72d2, with a fixed list of inputs at tt, also stopped nowhere, and every code lay
-within 0.539 LSB of its input. On 06d9d08 the conversions after +1.3 V and -1.3 V had given 692 and 512 (see
-`doc/failures.rst`).
+The earlier `make sweep` on e3d72d2, with a fixed list of inputs at tt, also stopped nowhere, and every input lay
+within 0.539 LSB of the range of its code. On 06d9d08 the conversions after +1.3 V and -1.3 V had given 692 and
+512 (see `doc/failures.rst`).
 
 `make ripple` put 100 mV of 1.0278 MHz on VDD through nine conversions of 0.3017 V at tt. Every code was 666, the
 code of the three ripple-free conversions, so the spread and the shift are 0 LSB.

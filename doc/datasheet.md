@@ -33,6 +33,8 @@ sample-and-hold (Section III.1) and its gain stage plan (Section III.2).
 | CODE[9:0], DONE | out | 1.2 V | straight binary code, valid while DONE is high in c11 and held until the next DONE |
 
 CODE = floor(512 (1 + Vin / Vref)) with Vin = V(INP) - V(INN) and Vref = VREFP - VREFN = 1 V.
+This is the ideal transfer. The converter's gain follows the SHA's hold gain of about 0.999 (recorded below), so
+near either end of the range a code can be one step inside the formula's.
 
 ## Operating conditions
 
@@ -108,7 +110,7 @@ same table, with the rows that miss a quarter of their limit as margin.
 | Input-referred offset, mean +- 3 sigma of 30 samples | 8 LSB | -4.97 to 5.58 LSB | tt only, as the lock sets it | 2.42 LSB | offset, drawn SHA, .ci/run |
 | Input-referred noise, estimate | 400 uV | 354.9 uV | 394.8 uV (ff_hot) | 5.2 uV | noise, schematic OTAs, .ci/run |
 | Power while converting | 4 mW (2 mW stretch) | 1.687 mW | tt only, as the specification states it | 2.313 mW, 0.313 mW to the stretch | convert, drawn SHA, .ci/run |
-| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 85.8 deg | 74.3 deg (ff_hot) | 14.3 deg | stability, schematic OTA with the drawn output load, .ci/run |
+| SHA OTA phase margin, lower of hold and unity gain | 60 deg | 85.8 deg | 74.3 deg (ff_hot) | 14.3 deg | stability, schematic OTA with the drawn output load, without the drawn OTA's internal wiring, which lowers the unity-gain margin, .ci/run |
 | SHA OTA phase margin, common mode | 45 deg | 75.7 deg | 71.3 deg (ff_hot) | 26.3 deg | stability, as above, .ci/run |
 | MDAC OTA phase margin, differential | 60 deg | 82.2 deg | 76.9 deg (ff_hot) | 16.9 deg | stability, schematic, .ci/run |
 | MDAC OTA phase margin, common mode | 45 deg | 71.6 deg | 68.0 deg (ff_hot) | 23.0 deg | stability, schematic, .ci/run |
@@ -126,7 +128,7 @@ same table, with the rows that miss a quarter of their limit as margin.
 | DNL, worst of 32 mismatch draws | 0.75 LSB | 0.40 LSB | 0.45 LSB (ff_hot) | 0.30 LSB | model, as above, .ci/run |
 | Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | 0 | model, as above, .ci/run |
 | SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.22 dB | 58.85 dB (ff_hot) | 2.85 dB | model, as above, .ci/run |
-| Code error of nine DC conversions | 1 LSB at tt, 2 LSB | 0.232 LSB | 0.232 LSB (all five) | 1.768 LSB | convert, drawn SHA, .ci/run |
+| Code error of nine DC conversions, distance from each input to the range of its code | 1 LSB at tt, 2 LSB | 0.232 LSB | 0.232 LSB (all five) | 1.768 LSB | convert, drawn SHA, .ci/run |
 | Model against transistors, nine DC inputs | 1 LSB | 1 LSB | 1 LSB (tt) | 0 LSB | convert with the model characterised at its corner, .ci/run |
 | Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |

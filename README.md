@@ -60,7 +60,7 @@ that figure to the limit.
 | DNL, worst of 32 mismatch draws | 0.75 LSB | 0.40 LSB | 0.45 LSB (ff_hot) | 0.30 LSB | model, as above, .ci/run |
 | Missing codes, worst of 32 mismatch draws | 0 | 0 | 0 (all five) | 0 | model, as above, .ci/run |
 | SNDR at 124.4 kHz, worst of 32 draws | 56 dB (59 dB stretch) | 59.22 dB | 58.85 dB (ff_hot) | 2.85 dB | model, as above, .ci/run |
-| Code error of nine DC conversions, distance from each input to the range of its code | 1 LSB at tt, 2 LSB | 0.232 LSB | 0.232 LSB (all five) | 1.768 LSB | convert, drawn SHA, .ci/run |
+| Code error of nine DC conversions, distance from each input to the range of its code. At every corner +0.9985 V gave 1022 against 1023 and -0.9985 V gave 1 against 0 (clean-clone `.ci/run` of 2ad138e) | 1 LSB at tt, 2 LSB | 0.232 LSB | 0.232 LSB (all five) | 1.768 LSB | convert, drawn SHA, .ci/run |
 | Model against transistors, nine DC inputs | 1 LSB | 1 LSB | 1 LSB (tt) | 0 LSB | convert with the model characterised at its corner, .ci/run |
 | Sequencer bench failures, around the model with ideal parameters | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | 0 | logic, RTL in Icarus, .ci/run |

@@ -226,10 +226,11 @@ two cores still lands a change within CI's two hours. `.ci/run` prints its own w
 that it ran at its end. `make cost` tables each bench's ngspice CPU time from the last sign-off.
 
 The clean-clone `.ci/run` of 2ad138e, which changed documents only, took 7585 s (126 min 25 s) of wall time and
-52790 s of CPU, 880 core-minutes, with an empty HOME and nothing else of ours on the cores. It gave the same
-figures as the one of 87d81ad. `make cost` on it gives 855.9 core-minutes in ngspice, the offset bench 137.0 and
-the conversion bench 332.1, each about 1.4 times its figure on 87d81ad
-with the same decks, which we take for a slower or busier host.
+52790 s of CPU, 880 core-minutes, with an empty HOME. A first attempt of ours, in a clone with no lock beside it,
+was stopped within its first two minutes and overlapped the start of this run by a few seconds. The worst
+figure of every row in its reports is the one the results table gives. `make cost` on it gives 855.9
+core-minutes in ngspice, the offset bench 137.0 and the conversion bench 332.1, each about 1.4 times its figure
+on 87d81ad with the same decks, which we take for a slower or busier host. We compared no other bench's time.
 The clean-clone `.ci/run` of 87d81ad, with an empty HOME and nothing else on the 8 cores, took 5339 s (88 min 59 s)
 of wall time and 37549 s of CPU, 626 core-minutes, with both sign-offs side by side, and gave the same figures as
 the one of fc27b82. That one took 5114 s and 602 core-minutes, and the one of 1864341 took 5148 s
